@@ -1,0 +1,55 @@
+"""After the startup or powerup deck: periods from CLK's rising edges, hand-overs, settling.
+
+Reads $SIGNOFF_DIR/startup_clk.dat (time, v(clk)) and the corner's supply. Prints
+handovers (CLK edges after enable, each edge one hand-over of the latch), settle_us (time
+from enable to the rising edge from which every later period is within 1 % of the settled
+period, the mean of the last five) and the settled frequency. Fewer than three hand-overs,
+or too few periods to judge, exit 1: a check that can't run fails.
+With FC_COUNT_ONLY=1 (the powerup bench) it prints only handovers and exits 0 whatever the
+count: there the row powerup_handovers (at least three) judges it, so that a count of zero
+is a failed row, not a run that gave no value.
+"""
+import os
+import sys
+
+import numpy as np
+
+T_ENABLE = float(os.environ.get("FC_T_ENABLE_NS", "50")) * 1e-9
+COUNT_ONLY = os.environ.get("FC_COUNT_ONLY") == "1"
+
+
+def edges(t, v, level, rising):
+    a, b = v[:-1], v[1:]
+    idx = np.where((a < level) & (b >= level))[0] if rising else np.where((a > level) & (b <= level))[0]
+    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = np.loadtxt(os.path.join(folder, "startup_clk.dat"))
+    t, v = data[:, 0], data[:, 1]
+    rise = edges(t, v, vdd / 2, True)
+    fall = edges(t, v, vdd / 2, False)
+    rise, fall = rise[rise > T_ENABLE], fall[fall > T_ENABLE]
+    handovers = len(rise) + len(fall)
+    print(f"handovers = {handovers}")
+    if COUNT_ONLY:
+        return
+    if handovers < 3:
+        print("fewer than three hand-overs after enable: the oscillator did not start", file=sys.stderr)
+        sys.exit(1)
+    periods = np.diff(rise)
+    if len(periods) < 8:
+        print(f"only {len(periods)} periods: too few to judge settling", file=sys.stderr)
+        sys.exit(1)
+    settled = periods[-5:].mean()
+    bad = np.where(np.abs(periods / settled - 1) > 0.01)[0]
+    start = rise[bad[-1] + 1] if len(bad) else rise[0]
+    print(f"settled_freq_mhz = {1e-6 / settled:.4f}")
+    print(f"first_edge_us = {(rise[0] - T_ENABLE) * 1e6:.4f}")
+    print(f"settle_us = {(start - T_ENABLE) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

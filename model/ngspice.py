@@ -1,0 +1,89 @@
+"""Runs one ngspice window of the whole oscillator (spice/fc_osc.spice) at a corner.
+
+A window starts settled: the bias solves at the operating point with EN high, both ramps
+are held at 0 V and the latch at Q = 1 (.ic), so no enable transient is simulated. It then
+measures N clock periods after the first rising edge of CLK, and the supply current over
+exactly those periods. The corner's models come from $SIGNOFF_HEADER and the cells from
+$SIGNOFF_NETLIST, as signoff's command benches give them.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                    r"interrupted due to error|no such command|unable to open", re.I | re.M)
+_VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def code_bits(code):
+    """TRIM5..TRIM0 of a code, MSB first."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} is outside 0..63")
+    return [(code >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def window(code, vdd, temp, rng=0, periods=4, tstop_ns=None, tstep_ps=100, name="window", folder=None):
+    """Simulates the oscillator at one trim code, supply (V), temperature (C) and range.
+
+    Returns a dict: period_ns (mean of the measured periods), freq_mhz, idd_ua (mean
+    supply current over those periods), power_uw. Raises SimulationFailed on any ngspice
+    error or on a measurement that did not complete (too few edges): never a stale value.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if tstop_ns is None:  # the slowest expected clock: 20 MHz high range, 5 MHz low range
+        tstop_ns = (periods + 2) * (200.0 if rng else 50.0)
+    trims = "\n".join(f"Vt{5 - i} t{5 - i} 0 {bit * vdd}" for i, bit in enumerate(code_bits(code)))
+    half = vdd / 2
+    deck = f"""* {name}: code {code}, {vdd} V, {temp} C, range {rng}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'fc_osc.spice'}
+XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
+CL clk 0 50f
+Vd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vrg rng 0 {rng * vdd}
+{trims}
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+.control
+option method=gear reltol=1e-4 temp={temp}
+tran {tstep_ps}p {tstop_ns}n
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(clk)={half} rise=1
+meas tran t_b when v(clk)={half} rise={periods + 1}
+if t_a > 0 and t_b > t_a
+  let idd = -i(Vd)
+  meas tran iavg avg idd from=$&t_a to=$&t_b
+  let period_ns = (t_b - t_a) / {periods} * 1e9
+  echo "period_ns = $&period_ns"
+  let idd_ua = iavg * 1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "window_incomplete = 1"
+end
+.endc
+.end
+"""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    if done.returncode != 0 or _ERROR.search(log):
+        raise SimulationFailed(f"ngspice failed in {log_path}")
+    values = {k: float(v) for k, v in _VALUE.findall(log)}
+    if "window_incomplete" in values or "period_ns" not in values:
+        raise SimulationFailed(f"fewer than {periods + 1} clock edges in {tstop_ns} ns ({log_path})")
+    period = values["period_ns"]
+    return {"period_ns": period, "freq_mhz": 1e3 / period,
+            "idd_ua": values["idd_ua"], "power_uw": values["idd_ua"] * vdd}
