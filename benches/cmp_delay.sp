@@ -7,16 +7,19 @@ cmp_delay: fc_cmp delay from the threshold crossing of an ideal ramp, with fc_bi
 * Each slope x temperature x supply: op (thr_dc, idle current), dc sweep (thr_static, current
 * at the trip), tran pass 1 (ramp to 3 ns (30 mV/ns) or 6 ns (7.5 mV/ns) past the crossing:
 * td, mean current over the ramp), tran pass 2 (VIN reset to 0 V in 100 ps, starting 0.15 ns
-* after OUTB fell, as the latch would: trec = reset start to OUTB back through VDD/2).
+* after OUTB fell, as the latch would: trec = reset start to OUTB back through VDD/2, looked for over 10 ns).
 * Figures: td30_T_V, td7p5_T_V (ns, from thr_dc), tds.. (from thr_static), trec.., thr_dc..,
 * thr_static.., offset_mv.., idd_*_ua.. (comparator supply, uA), td30_spread (max - min).
-XB  vdd 0 vdd rtop vbp fc_bias
+* Last, EN = 0 at 27 C, 1.2 V (op): en0_outb (V, must be VDD), en0_idd_cmp_na and
+* en0_idd_bias_na (comparator and bias supplies, nA).
+XB  vdd 0 en rtop vbp fc_bias
 XR  rtop 0 vdd 0 0 0 0 0 fc_rdac
 Vdc vddc 0 {vdd}
-XC  vddc 0 vdd vbp vin outb fc_cmp
+XC  vddc 0 en vbp vin outb fc_cmp
+Ven en 0 {ven}
 CL  outb 0 5f
 Vd  vdd 0 {vdd}
-.param s=0.03 t0=20n t1=40n tl=3n
+.param ven=1.2 s=0.03 t0=20n t1=40n tl=3n
 Vin vin 0 pwl(0 0 {t0} 0 {t1} {s*(t1-t0)*1e9} {t1+0.1n} 0 {t1+tl} 0)
 .control
 option method=gear reltol=1e-4
@@ -51,6 +54,7 @@ foreach sl 30 7.5
         set vtag = "_v132"
       end
       alterparam vdd = $vv
+      alterparam ven = $vv
       reset
       option temp = $tc
       op
@@ -104,7 +108,7 @@ foreach sl 30 7.5
       alterparam tl = 3n
       reset
       option temp = $tc
-      let tstop = $t1r + 3e-9
+      let tstop = $t1r + 10e-9
       set tstop = "$&tstop"
       tran 5p $tstop
       meas tran tr when v(outb)=$vhalf rise=1 from=$t1r
@@ -135,5 +139,17 @@ let spread = $mx30 - $mn30
 echo "td30_max = $mx30"
 echo "td30_min = $mn30"
 echo "td30_spread = $&spread"
+* EN = 0: everything off, OUTB held at VDD
+alterparam vdd = 1.2
+alterparam ven = 0
+reset
+option temp = 27
+op
+let icmp = -i(Vdc)*1e9
+let ibias = -i(Vd)*1e9
+let vo = v(outb)
+echo "en0_outb = $&vo"
+echo "en0_idd_cmp_na = $&icmp"
+echo "en0_idd_bias_na = $&ibias"
 .endc
 .end

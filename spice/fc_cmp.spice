@@ -11,16 +11,17 @@
 *  and no node floats into a current path.
 * Ports: VDD VSS EN VBP VIN OUTB. VIN sees MN3's gate only.
 * Current: IB (MP3) + IB/8 (MPX) + IB/4 (MP5) = 1.375 IB.
-* Measured with benches/cmp_delay.sp (signoff sim build/dev/cmp.toml cmp_delay --corner C;
-*  fc_bias + fc_rdac at code 32, ideal ramp, 5 fF on OUTB). FIRST CUT, TARGETS NOT MET:
-*  tt 27 C 1.2 V: threshold V(RTOP) 0.4593 V, static trip 0.4576 V (offset -1.7 mV);
-*   td30 = 1.70 ns (target 0.35), td7p5 = 2.25 ns; recovery 1.06 ns (target 0.3);
-*   supply 13.3 uA idle, 13.4 uA over the ramp, 18.4 uA at the static trip.
-*  td30 over -40..85 C x 1.08..1.32 V: tt 1.42..2.09 ns, slow_cold 1.46..2.13,
-*   fast_hot 1.40..2.19 (spread 0.67 / 0.67 / 0.79 ns, target 0.16).
-*  static offset over the same grid: tt -6.8..+3.4 mV, slow_cold -15.0..+1.1 mV,
-*   fast_hot -4.7..+5.2 mV. slow_cold -40 C 1.08 V: OUTB not back high 3 ns after reset.
-*  EN = 0 (op, build/dev/x1.sp): OUTB = VDD, 0.04 nA (tt), 2.7 nA (fast_hot).
+* Measured with benches/cmp_delay.sp (signoff sim signoff/fusee_clock.toml cmp_delay --corner C,
+*  runs of 2026-12-23; fc_bias + fc_rdac at code 32, ideal ramp, 5 fF on OUTB).
+*  FIRST CUT, TARGETS NOT MET:
+*  27 C 1.2 V, tt / slow_cold / fast_hot: threshold V(RTOP) 0.4547 / 0.4969 / 0.4154 V;
+*   td30 = 1.73 / 1.74 / 1.77 ns (target 0.35); td7p5 = 2.26 / 2.12 / 2.47 ns;
+*   recovery 1.09 / 1.37 / 0.97 ns (target 0.3); supply 12.8 / 11.8 / 13.4 uA idle.
+*  td30 over -40..85 C x 1.08..1.32 V: tt 1.44..2.12 ns, slow_cold 1.48..2.13,
+*   fast_hot 1.40..2.19 (spread 0.68 / 0.65 / 0.79 ns, target 0.16).
+*  static offset over the same grid: tt -7.0..+3.1 mV, slow_cold -14.3..+0.8 mV,
+*   fast_hot -4.7..+5.2 mV. Slowest recovery: slow_cold -40 C 1.08 V, 3.67 ns.
+*  EN = 0 (same bench, 27 C 1.2 V): OUTB = VDD; 0.04 / 0.008 / 0.24 nA.
 .subckt fc_cmp VDD VSS EN VBP VIN OUTB
 * MN3: the threshold device, identical to MN1 (w=2u l=2u): the trip tracks VGS1.
 XMN3  A    VIN  VSS  VSS sg13_lv_nmos w=2u l=2u ng=1

@@ -89,7 +89,27 @@ periods, CLK into 50 fF.
 
 Plain decks in `benches/`, run by `make bench B=NAME C=CORNER`; no row gates them yet.
 
-BLOCK_TABLE
+Runs of 2026-12-23, `signoff sim signoff/fusee_clock.toml BENCH --corner C`. Each bench
+runs at its corner's process, supply and temperature (tt: 1.2 V, 27 °C; slow_cold: ss,
+1.08 V, −40 °C; fast_hot: ff, 1.32 V, 85 °C), except where a row names 27 °C, 1.2 V or
+a temperature and supply grid, which are then swept on the corner's process.
+
+| bench | what it shows | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| rdac_tc (R7) | fc_rdac R at 27 °C at code 32, TC1; resistor swing over −40…85 °C (budget ±0.75 %) | 49.35 kΩ, +3.6 ppm/K, 0.20 % | 54.65 kΩ, −13.1 ppm/K, 0.32 % | 44.06 kΩ, +24.3 ppm/K, 0.30 % |
+| rdac_tc | TC1 at code 0 / code 63 | +32.5 / −27.8 ppm/K | +19.2 / −50.0 ppm/K | +48.7 / +0.4 ppm/K |
+| bias_startup | V(RTOP) within 0.5 % after EN rises (budget 0.8 µs at slow_cold); IB; bias-branch current | 0.344 µs, 9.25 µA, 23.5 µA | 0.303 µs, 9.15 µA, 23.0 µA | 0.444 µs, 9.40 µA, 24.1 µA |
+| bias_tc (review case 2) | largest IB departure from 27 °C over −40…85 °C | 0.55 % | 0.46 % | 0.66 % |
+| cmp_delay (R6) | at 27 °C, 1.2 V: td at 30 mV/ns (target 0.35 ns) / at 7.5 mV/ns | 1.73 / 2.26 ns | 1.74 / 2.12 ns | 1.77 / 2.47 ns |
+| cmp_delay | td at 30 mV/ns over −40…85 °C × 1.08…1.32 V; spread (target 0.16 ns) | 1.44…2.12 ns; 0.68 ns | 1.48…2.13 ns; 0.65 ns | 1.40…2.19 ns; 0.79 ns |
+| cmp_delay | static offset over the grid; recovery after reset (target 0.3 ns), at 27 °C, 1.2 V / slowest in the grid | −7.0…+3.1 mV; 1.09 / 1.51 ns | −14.3…+0.8 mV; 1.37 / 3.67 ns | −4.7…+5.2 mV; 0.97 / 1.07 ns |
+| cmp_delay | at 27 °C, 1.2 V: supply idle; EN = 0: OUTB, supply | 12.8 µA; 1.2 V, 0.04 nA | 11.8 µA; 1.2 V, 0.008 nA | 13.4 µA; 1.2 V, 0.24 nA |
+| latch_handover (R1) | worst hand-over delay, shortest comparator pulse, for comparator recoveries 200…20 ps | 0.112 ns, 0.144 ns | 0.171 ns, 0.201 ns | 0.081 ns, 0.114 ns |
+| latch_handover | hand-over delay over −40…85 °C × 1.08…1.32 V | 0.092…0.141 ns | 0.107…0.171 ns | 0.078…0.115 ns |
+| latch_handover | supply running (50 fF load); EN = 0 | 5.91 µA; 0.75 nA | 5.26 µA; 0.027 nA | 6.75 µA; 46.3 nA |
+
+The comparator's delay, spread and recovery miss their targets in this first cut; they
+are the cause of the drift and low-range misses (pending list, row fc_cmp).
 
 ## Sign-off
 

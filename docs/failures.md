@@ -114,3 +114,15 @@ name the run that made them (configuration, bench, corner).
   slower td.
 - **Fix:** RP and CRAMP resized so that tt trims near code 31: code estimates 30.9 / 53.1 /
   11.5 (tt / slow_cold / fast_hot), 31 / 10 / 12 codes to spare (bench span).
+
+## fc_cmp: slow recovery at slow_cold, −40 °C, 1.08 V
+
+- **Seen:** bench cmp_delay at slow_cold found no recovery of OUTB within 3 ns of the
+  ramp's reset at −40 °C, 1.08 V (`measure tr` found nothing).
+- **Cause:** the bench's window, not a stuck output: with the window lengthened to 10 ns
+  (benches/cmp_delay.sp) OUTB returns high 3.67 ns after the reset (run of 2026-12-23),
+  against 1.51 ns at tt and 1.07 ns at fast_hot in the same cell of the grid. Node C of
+  the cell slews back on I5 = IB/4, which is smallest with the cold, slow, low-supply bias.
+- **Fix:** none yet in the circuit; the comparator is a first cut (recovery target 0.3 ns,
+  pending row fc_cmp and the drift row). 3.67 ns is well inside the 15.6 ns half period
+  at 32 MHz, and the startup and powerup benches count full hand-overs at slow_cold.
