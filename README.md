@@ -167,8 +167,11 @@ file times. Mismatch benches: the longest of the 21 runs (nominal and 20 samples
 | span | 20 s | 21 s | 21 s | codes 2 and 61 in one run (× 21) |
 | bias_tc | 1 s | 1 s | 1 s | three operating points |
 
-Whole run: 11 min 46 s, of which the spec check 670 s and the planted fault 35 s. CI adds
-`make setup` and the unit tests (RUNTIME_CI).
+That whole run took 11 min 46 s, of which the spec check 670 s and the planted fault 35 s,
+with block benches running beside it. `.ci/run` on a clean clone with an empty HOME
+(2026-12-23, commit "Block bench table in the README", nothing else running): 505 s in
+all, of which `make test` 497 s (unit tests 0.35 s, spec check 468 s, planted fault 28 s),
+against the 30 minutes of design review R8.
 
 ## Files
 

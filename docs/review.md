@@ -15,4 +15,4 @@ table of results.
 | R5 the trim bench measured the transistors' own best code | not built yet: the model does not exist; a transistor search stands in, as the README says | row model_accuracy is pending | not built yet |
 | R6 td variation over temperature and supply | IB flat over temperature: MN1 at its zero-TC point (fc_bias), the comparator and its gain stage run on copies of IB | bench cmp_delay: delay against slope, temperature and supply; row drift | bias half fixed: IB within 0.66 % of its 27 °C value over −40…85 °C at every corner (bench bias_tc, row bias_flat_over_temperature). Open: the comparator's td rises 1.44 → 2.05 ns from −40 to 85 °C at tt, 1.2 V (bench cmp_delay), spread 0.68 ns against ±0.08 ns; drift missed (3.2 / 4.1 / 4.5 %): pending |
 | R7 the resistor line of the drift budget | RP/RN set for first-order cancellation at the centre code (fc_rdac) | bench rdac_tc: R, TC1, TC2 at codes 0, 32, 63 at each corner; row drift | fixed for the resistor: TC1 at code 32 is +3.6 / −13.1 / +24.3 ppm/K and the swing over −40…85 °C 0.20 / 0.32 / 0.30 % (tt / slow_cold / fast_hot), inside the ±0.75 % line; code ends +33 / −28 ppm/K at tt (bench rdac_tc). The drift row is missed for the td reason of R6 |
-| R8 the CI budget | every search or sweep window starts settled (.ic) and measures 4 periods; codes and ranges stepped inside one run; only startup and powerup run from enable | the time of each bench and of the whole CI run in the README | met: the whole signoff run takes 11 min 46 s on 8 cores; CI RUNTIME_CI (README, bench times) |
+| R8 the CI budget | every search or sweep window starts settled (.ic) and measures 4 periods; codes and ranges stepped inside one run; only startup and powerup run from enable | the time of each bench and of the whole CI run in the README | met: `.ci/run` on a clean clone took 505 s on 8 cores (2026-12-23; signoff run 11 min 46 s in an earlier run with block benches beside it); README, bench times |
