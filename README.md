@@ -108,8 +108,9 @@ a temperature and supply grid, which are then swept on the corner's process.
 | latch_handover | hand-over delay over −40…85 °C × 1.08…1.32 V | 0.092…0.141 ns | 0.107…0.171 ns | 0.078…0.115 ns |
 | latch_handover | supply running (50 fF load); EN = 0 | 5.91 µA; 0.75 nA | 5.26 µA; 0.027 nA | 6.75 µA; 46.3 nA |
 
-The comparator's delay, spread and recovery miss their targets in this first cut; they
-are the cause of the drift and low-range misses (pending list, row fc_cmp).
+The comparator's delay, spread and recovery miss their targets in this first cut. Its
+delay rise over temperature is the main cause of the drift miss, and with the ramp node's
+fixed capacitance it causes the low-range misses (pending list: drift, low_range_ratio).
 
 ## Sign-off
 

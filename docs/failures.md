@@ -121,8 +121,11 @@ name the run that made them (configuration, bench, corner).
   ramp's reset at −40 °C, 1.08 V (`measure tr` found nothing).
 - **Cause:** the bench's window, not a stuck output: with the window lengthened to 10 ns
   (benches/cmp_delay.sp) OUTB returns high 3.67 ns after the reset (run of 2026-12-23),
-  against 1.51 ns at tt and 1.07 ns at fast_hot in the same cell of the grid. Node C of
-  the cell slews back on I5 = IB/4, which is smallest with the cold, slow, low-supply bias.
+  against 1.51 ns at tt and 1.07 ns at fast_hot in the same cell of the grid. There the
+  comparator draws 7.6 µA idle against 11.0 µA at tt, while IB hardly moves (9.15 µA at
+  slow_cold, 9.25 µA at tt, bench bias_startup): its PMOS sources lose headroom at the
+  cold, low supply on slow MOS. That is read from those currents; the slow node was not
+  traced.
 - **Fix:** none yet in the circuit; the comparator is a first cut (recovery target 0.3 ns,
   pending row fc_cmp and the drift row). 3.67 ns is well inside the 15.6 ns half period
   at 32 MHz, and the startup and powerup benches count full hand-overs at slow_cold.
