@@ -1,4 +1,4 @@
-"""benches/startup_post.py on clock waveforms written for it in tests/cases/."""
+"""benches/startup_post.py on clock waveforms written for it in tests/cases/ by tests/cases/make_clk_cases.py."""
 import os
 import subprocess
 import sys

@@ -180,7 +180,7 @@ against the 30 minutes of design review R8.
     benches/    one deck or command a bench; startup_post.py counts hand-overs and settling
     model/      the nearest-code search and the ngspice window runner (the model is not built yet)
     signoff/    locked limits copy, configuration, pending list
-    tests/      unit tests, cases/ (own inputs), faults/ (planted patches)
+    tests/      unit tests, cases/ (own inputs and their generator make_clk_cases.py), faults/ (planted patches)
     docs/       review table (review.md), design failures (failures.md), plots
     doc/        design_review.rst: the cases of the second review of the plan
     scripts/    plot_waveform.py
