@@ -41,6 +41,6 @@ pending:
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),tt)
 
-# the committed PNGs of the datasheet (docs/), from runs at tt
+# the committed PNGs of the datasheet (doc/), from runs at tt
 plots: run
-	cp build/plots/waveform_tt.png docs/waveform_tt.png
+	cp build/plots/waveform_tt.png doc/waveform_tt.png

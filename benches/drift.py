@@ -8,9 +8,9 @@ the largest |f / f(27 C, 1.2 V) - 1| on the grid, in %. Exits non-zero when a wi
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.ngspice import window  # noqa: E402
-from model.search import nearest_code  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window import window  # noqa: E402
+from search import nearest_code  # noqa: E402
 
 TARGET_MHZ = 32.0
 TEMPS = (-40, 27, 85)

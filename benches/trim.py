@@ -1,17 +1,17 @@
 """trim bench: the trimmed 32 MHz code at one corner, and the transistors at that code.
 
 The model is not built yet, so a transistor search stands in for the model's search (as the
-README says): the seven-window nearest-code search of model/search.py, each window a settled
-whole-oscillator transient (model/ngspice.py) at the corner's process, supply and
+README says): the seven-window nearest-code search of benches/search.py, each window a settled
+whole-oscillator transient (benches/window.py) at the corner's process, supply and
 temperature. Prints code, freq_mhz, freq_error_pct, power_uw (and search_error, 1 when the
 target lies beyond the span) as 'name = number'. Exits non-zero when a window fails.
 """
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.ngspice import window  # noqa: E402
-from model.search import nearest_code  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from window import window  # noqa: E402
+from search import nearest_code  # noqa: E402
 
 TARGET_MHZ = 32.0
 

@@ -2,7 +2,7 @@
 
 Usage: python3 scripts/plot_waveform.py RUN_FOLDER OUT.png [--until-us 1.0]
 RUN_FOLDER holds startup_clk.dat as benches/startup.sp writes it (time and value pairs:
-v(clk), v(rampa), v(rampb), v(rtop)). The committed docs/waveform_tt.png is this script's
+v(clk), v(rampa), v(rampb), v(rtop)). The committed doc/waveform_tt.png is this script's
 output for the startup bench at tt.
 """
 import argparse

@@ -1,4 +1,4 @@
-"""The seven-window nearest-code search (model/search.py) on made-up frequency curves.
+"""The seven-window nearest-code search (benches/search.py) on made-up frequency curves.
 
 The cases are those the review asks of the search (design review R4): a target above f(63),
 below f(0), half an LSB between two codes, exactly on a code; and at most seven windows.
@@ -6,8 +6,8 @@ below f(0), half an LSB between two codes, exactly on a code; and at most seven 
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model.search import nearest_code  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from search import nearest_code  # noqa: E402
 
 
 def curve(f0=24.0, step=0.25):

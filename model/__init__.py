@@ -1,1 +1,0 @@
-"""fusee-clock: the trim search and the transistor windows it measures (the model proper is not built yet)."""
