@@ -1,48 +1,60 @@
-* fc_ramp -- one ramp: a copy of IB charges CRAMP (plus the low-range bank when RANGE = 1)
-* from 0 V; an NMOS switch resets it while RST = 1 or EN = 0.
-* Ports: VDD VSS EN VBP RST RANGE RAMP (as the plan).
-* Half-period = C_eff * VGS1 / IB = R * C_eff (VGS cancels: the comparator's MN3, on RAMP,
-* fires at VGS1). C_eff = CRAMP + fixed node capacitance (MN3's gate in fc_cmp, the
-* drains of MPS and the switches, the bank's floating bottom plate).
-* Capacitors are unit arrays of 7u x 7.6u cap_cmim (79.8 fF), one instance each, so the bank
-* to CRAMP ratio is a count of units and each unit has its own mismatch draw.
+* fc_ramp -- ramp of the relaxation oscillator: a copy of IB into CRAMP, with the 8 MHz bank
 .subckt fc_ramp VDD VSS EN VBP RST RANGE RAMP
-* MPS: unit PMOS (as MPR in fc_bias, w=8u l=2u ng=4): the ramp current equals the current
-*  into R, so the period depends on the mirror ratio, not on either current. Always on;
-*  while the ramp is held its IB flows into MNR.
-XMPS  RAMP VBP  VDD VDD sg13_lv_pmos w=8u l=2u ng=4
-* CRAMP: 3 units, 239 fF. The node adds ~63 fF (MN3's gate, the MPS, MNR and MNK
-*  junctions, the bank in series with its floating bottom plate; from the slope of the
-*  period against the code at tt), so C_eff ~ 302 fF. With td ~ 0.67 ns, tt then meets
-*  32 MHz near the centre code, between fast_hot's and slow_cold's codes.
-XC1   RAMP VSS  cap_cmim w=7u l=7.6u
-XC2   RAMP VSS  cap_cmim w=7u l=7.6u
-XC3   RAMP VSS  cap_cmim w=7u l=7.6u
-* Low-range bank: 12 units, 958 fF = 3 x C_eff (906 fF) plus the td correction of the
-*  plan, (4 td_high - td_low)/R0 ~ (2.7 - 1.0) ns / 48 kohm ~ 35 fF, within a sixth of a
-*  unit. Top plates on RAMP, bottom plates on NBK.
-XCB1  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB2  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB3  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB4  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB5  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB6  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB7  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB8  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB9  RAMP NBK  cap_cmim w=7u l=7.6u
-XCB10 RAMP NBK  cap_cmim w=7u l=7.6u
-XCB11 RAMP NBK  cap_cmim w=7u l=7.6u
-XCB12 RAMP NBK  cap_cmim w=7u l=7.6u
-* MNK: bottom-plate switch, on for RANGE = 1; Ron ~ 80 ohm, so Ron*C_bank ~ 0.08 ns,
-*  0.1 % of the 62.5 ns low-range half-period. Off, NBK floats and the bank adds only its
-*  series combination with the bottom-plate and junction capacitance.
-XMNK  NBK  RANGE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* MNR: reset switch, w=2u: the start level IB*Ron (~3 mV) and the charge the switch leaves
-*  on the ramp when it opens (~-3 mV on CRAMP) are about equal here, and move in opposite
-*  directions with the supply (Ron ~ 1/Vov, charge ~ Vov), so their sum is first-order flat.
-XMNR  RAMP RST  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* MNE: holds the ramp at 0 V while EN = 0 (static, so small); ENB from a minimum inverter.
-XMNE  RAMP ENB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* RAMP SOURCE
+* The ramp current equals the current into R, so the half-period depends on the mirror
+* ratio and not on either current. Always on: while the ramp is held its IB flows into MNR.
+XMPS  RAMP VBP  VDD VDD sg13_lv_pmos w=8u l=2u ng=4     $ unit PMOS, as MPR in fc_bias
+
+* CRAMP
+* Three cmim units of 7 x 8.4 um (88 fF each), one instance a unit, so every unit has its
+* own mismatch draw and the bank is a count of units.
+XC1   RAMP VSS  cap_cmim w=7u l=8.4u
+XC2   RAMP VSS  cap_cmim w=7u l=8.4u
+XC3   RAMP VSS  cap_cmim w=7u l=8.4u
+
+* RESET AND POWER-DOWN
+XMNR  RAMP RST  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ start level IB*Ron ~3 mV, small injection
+XMNE  RAMP ENB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds the ramp while EN = 0
 XMIP  ENB  EN   VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMIN  ENB  EN   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* 8 MHZ BANK
+* Three replicas of the whole ramp node on BANK: three cmim units each, a dummy of MN3's gate (the
+* comparator's input), and dummies of the MPS, MNR and MNE drains. The bank then follows
+* the node's composition over the cmim and MOS corners, so C_low = 4 C_eff.
+XCR1  BANK VSS  cap_cmim w=7u l=8.4u
+XCR2  BANK VSS  cap_cmim w=7u l=8.4u
+XCR3  BANK VSS  cap_cmim w=7u l=8.4u
+XCR4  BANK VSS  cap_cmim w=7u l=8.4u
+XCR5  BANK VSS  cap_cmim w=7u l=8.4u
+XCR6  BANK VSS  cap_cmim w=7u l=8.4u
+XCR7  BANK VSS  cap_cmim w=7u l=8.4u
+XCR8  BANK VSS  cap_cmim w=7u l=8.4u
+XCR9  BANK VSS  cap_cmim w=7u l=8.4u
+* CT takes up the comparator's delay, which does not grow fourfold at the low range's
+* quarter slope, and the bank switch's junction, which the replicas leave out. Its size
+* centres the ratio error between slow_cold and fast_hot (range bench, codes 0 and 63).
+XCT   BANK VSS  cap_cmim w=7u l=12.7u                   $ 133 fF, (4 td_high - td_low)/R0
+XDG1  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1     $ MN3 gate dummy
+XDG2  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XDG3  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XDS1  BANK VDD  VDD VDD sg13_lv_pmos w=8u l=2u ng=4     $ MPS drain dummy, off
+XDS2  BANK VDD  VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+XDS3  BANK VDD  VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+XDR1  BANK VSS  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ MNR drain dummy, off
+XDR2  BANK VSS  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XDR3  BANK VSS  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XDE1  BANK VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ MNE drain dummy, off
+XDE2  BANK VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDE3  BANK VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* BANK SWITCH
+* Top-plate NMOS switch: the bank's dummies sit on the substrate, so only a top-plate switch
+* takes them off RAMP. 3/4 of IB flows through it, so Ron < 70 ohm keeps I*Ron < 0.5 mV.
+* In the 32 MHz range MBG holds BANK at VSS, so it never floats.
+XMSW  RAMP RANGE BANK VSS sg13_lv_nmos w=16u l=0.13u ng=8 $ Ron ~50 ohm at VGS = 0.75 V
+XMBG  BANK RNGB VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMGP  RNGB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMGN  RNGB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends fc_ramp
