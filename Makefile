@@ -7,13 +7,15 @@
 PYTHON ?= python3
 CONFIG := signoff/fusee_clock.toml
 RUN := build/run
+WIRED := fc_rdac fc_bias fc_ramp fc_cmp fc_rdly fc_latch
+WIRE := $(WIRED:%=build/wire/%.spice)
 
-.PHONY: setup run test signoff unit pending bench plots
+.PHONY: setup run test signoff unit pending bench plots wire crossings FORCE
 
 setup:
 	bash .ci/setup.sh
 
-run:
+run: wire
 	@# signoff sim exits 1 here because row model_accuracy has no value yet (no model: see
 	@# signoff/pending); the bench's own figures must be there, or the job fails.
 	-signoff sim $(CONFIG) trim --corner tt --out $(RUN)/trim
@@ -24,13 +26,13 @@ run:
 	$(PYTHON) scripts/plot_waveform.py $(RUN)/startup/spec/startup/tt build/plots/waveform_tt.png
 	@echo "waveform: build/plots/waveform_tt.png"
 
-test: unit
+test: wire unit
 	signoff run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: wire
 	signoff run $(CONFIG)
 
 pending:
@@ -38,8 +40,32 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing: make bench B=cmp_delay C=tt
-bench:
+bench: wire
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),tt)
+
+# simulation copies of the leaf cells with their estimated wire loads (the leaf files,
+# which LVS reads, stay free of them)
+wire: $(WIRE)
+
+build/wire/%.spice: spice/%.spice spice/wire/%.loads scripts/wire_netlist.py
+	$(PYTHON) scripts/wire_netlist.py $*
+
+# each block's shortest bench at the crossings of the specification's ranges beyond the
+# locked corners (outside CI): make -j2 crossings; logs in build/crossings/CORNER/BENCH.log
+CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES := bias_startup cmp_delay latch_handover rdac_tc span startup
+CROSSING_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' -e '^exit ' $(CROSSING_LOGS) | tee build/crossings/summary.txt
+
+# a bench that fails or misses a row is recorded in its log, and the others still run
+build/crossings/%.log: FORCE $(WIRE)
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+		--samples 0 -j 1 --out build/crossings/$* > $@ 2>&1; echo "exit $$? $*" >> $@
+
+FORCE:
 
 # the committed PNGs of the datasheet (doc/), from runs at tt
 plots: run

@@ -1,42 +1,65 @@
-fusee-clock bias_startup bench: fc_bias with fc_rdac (code 32) from EN rising
-* Four unit-PMOS loads on VBP stand in for the two ramps and two comparators. Prints the
-* settled IB (in the loads), V(RTOP) = VGS1, the supply current of the bias and resistor
-* branch alone, and bias_settle_us: time from EN until V(RTOP) stays within 0.5 % of its
-* final value (architecture, start-up budget: <= 0.8 us at slow_cold).
+fusee-clock bias_startup bench: fc_bias with fc_rdac at code 32 from EN rising, the real blocks on VBP
 .csparam vsup = {vdd}
-XB vdd 0 en rtop vbp fc_bias
-XR rtop 0 t5 0 0 0 0 0 fc_rdac
-XL1 l1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-XL2 l1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-XL3 l1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-XL4 l1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-Vl l1 0 0.3
-Vd vdd 0 {vdd}
-Vt5 t5 0 {vdd}
-Ven en 0 pwl(0 0 100n 0 100.1n {vdd})
+
+* BIAS AND RESISTOR BRANCH
+XB  vb 0 en rtop vbp fc_bias
+XR  rtop 0 vl 0 0 0 0 0 fc_rdac
+Vb  vb 0 {vdd}
+
+* LOADS ON VBP
+* Both ramps are held in reset, so each copy of IB flows into its reset switch, and each
+* comparator reads its held ramp and is held with it. The ramps have a supply of their
+* own, which carries the two copies of IB that ib_ua reports. Wire loads between the
+* cells as in fc_osc.
+XRA vr 0 en vbp vr 0 rampa fc_ramp
+XRB vr 0 en vbp vr 0 rampb fc_ramp
+XCA vl 0 en vbp rampa rb vr fc_cmp
+XCB vl 0 en vbp rampb sb vr fc_cmp
+XL  vl 0 en sb rb rsta rstb clk fc_latch
+CL  clk  0 50f
+CWV vbp  0 15f
+CWR rtop 0 3f
+CWE en   0 20f
+CWB rb   0 3f
+CWS sb   0 3f
+Vr  vr 0 {vdd}
+Vl  vl 0 {vdd}
+
+* EN DRIVER
+XDP en enb vl vl sg13_lv_pmos w=0.15u l=0.13u ng=1
+XDN en enb 0  0  sg13_lv_nmos w=0.15u l=0.13u ng=1
+Venb enb 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+
 .control
 option method=gear reltol=1e-4
-tran 1n 1.6u
-meas tran vfin avg v(rtop) from=1.5u to=1.6u
-meas tran ib avg i(Vl) from=1.5u to=1.6u
-meas tran ibias avg i(Vd) from=1.5u to=1.6u
+tran 1n 2.1u
+let vh = vsup / 2
+meas tran ten when v(en)=$&vh rise=1
+meas tran vfin avg v(rtop) from=2u to=2.1u
+meas tran ir avg i(Vr) from=2u to=2.1u
+meas tran ib avg i(Vb) from=2u to=2.1u
+
+* last time outside +-0.5 % of the final value
 let lo = vfin * 0.995
 let hi = vfin * 1.005
-let vr = v(rtop)
-let n = length(vr)
-let k = n - 1
-let tset = 0
+let vrt = v(rtop)
+let k = length(vrt) - 1
+let tout = 0
 dowhile k > 0
-  if vr[k] < lo or vr[k] > hi
-    let tset = time[k] - 100n
+  if vrt[k] < lo or vrt[k] > hi
+    let tout = time[k]
     let k = 0
   end
   let k = k - 1
 end
-let ts = tset * 1e6
-let ib_ua = ib / 4 * 1e6
-let ibr = (-ibias - ib) * 1e6
-echo "bias_settle_us = $&ts"
+let ts = (tout - ten) * 1e6
+let ib_ua = -ir / 2 * 1e6
+let ibr = -ib * 1e6
+if vfin lt 0.2
+  echo "bias_startup: the bias did not start, no settling time printed"
+else
+  echo "bias_settle_us = $&ts"
+end
 echo "ib_ua = $&ib_ua"
 echo "vgs1_v = $&vfin"
 echo "i_bias_branch_ua = $&ibr"

@@ -1,4 +1,4 @@
-fusee-clock bias_tc bench: IB of fc_bias over temperature (second review of the plan, case 2)
+fusee-clock bias_tc bench: IB of fc_bias over temperature
 * fc_bias with fc_rdac at code 32 and EN high; one unit-PMOS load on VBP held at 0.3 V
 * carries a copy of IB, the current that biases the ramps and the comparators. An
 * operating point at -40, 27 and 85 C at the corner's process and supply; prints IB at

@@ -5,16 +5,24 @@ fusee-clock powerup bench: EN tied to VDD, supply ramping slowly from 0 V (desig
 * stops for good. VDD rises over 5 us to the corner's supply and stays there 1 us;
 * benches/startup_post.py (enable time = 5 us, count only) counts the hand-overs after the supply is up
 * and row powerup_handovers fails with fewer than three.
+* The pins come from drivers (benches/drivers.spice) on the ramping supply, with their
+* inputs tied: EN and TRIM5 follow VDD up, RANGE and TRIM4..0 stay low.
 .include spice/fc_osc.spice
-XO vdd 0 vdd 0 t5 t4 t3 t2 t1 t0 clk fc_osc
+.include benches/drivers.spice
+XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
 Vd vdd 0 pwl(0 0 5u {vdd})
-Vt5 t5 0 pwl(0 0 5u {vdd})
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+
+* PIN DRIVERS
+XDEN  vdd 0 0   en  pin_driver
+XDRNG vdd 0 vdd rng pin_driver
+XDT5  vdd 0 0   t5  pin_driver
+XDT4  vdd 0 vdd t4  pin_driver
+XDT3  vdd 0 vdd t3  pin_driver
+XDT2  vdd 0 vdd t2  pin_driver
+XDT1  vdd 0 vdd t1  pin_driver
+XDT0  vdd 0 vdd t0  pin_driver
+
 .control
 option method=gear reltol=1e-4
 tran 200p 6.3u

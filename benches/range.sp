@@ -1,44 +1,69 @@
 fusee-clock range bench: the 8 MHz range against a quarter of the 32 MHz range, same code
 * Codes 0 and 63 (the span's ends, where a fixed bank cancels td worst: design review R3),
 * both ranges stepped inside one run, so a mismatch sample keeps its draw. Each window starts
-* settled (.ic: ramps at 0 V, latch at Q = 1; the bias solves at the operating point) and
-* measures 4 periods from the first rising edge of CLK.
+* settled: the .ic holds both ramps at 0 V and the latch's own nodes at Q = 1, QB = 0 (so
+* RSTA = 0, RSTB = VDD) while the bias solves at the operating point; the latch's state
+* 1 ns after the release is printed as start_q_* and start_qb_*. Each window measures 4
+* periods from the first rising edge of CLK.
 * Prints ratio_error_pct = 100 * (T_low / (4 T_high) - 1) once a code (both are judged),
-* and the periods as period_high_cNN_ns / period_low_cNN_ns.
+* the same as ratio_error_c0_pct and ratio_error_c63_pct, and the periods as
+* period_high_cNN_ns / period_low_cNN_ns.
+* The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
+.include benches/drivers.spice
 .csparam vsup = {vdd}
 XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
 Vd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vrg rng 0 0
-Vt5 t5 0 0
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+
+* PIN DRIVERS
+Vio vio 0 {vdd}
+XDEN  vio 0 enn  en  pin_driver
+XDRNG vio 0 rngn rng pin_driver
+XDT5  vio 0 t5n  t5  pin_driver
+XDT4  vio 0 t4n  t4  pin_driver
+XDT3  vio 0 t3n  t3  pin_driver
+XDT2  vio 0 t2n  t2  pin_driver
+XDT1  vio 0 t1n  t1  pin_driver
+XDT0  vio 0 t0n  t0  pin_driver
+Ven  enn  0 0
+Vrg  rngn 0 {vdd}
+Vt5  t5n  0 {vdd}
+Vt4  t4n  0 {vdd}
+Vt3  t3n  0 {vdd}
+Vt2  t2n  0 {vdd}
+Vt1  t1n  0 {vdd}
+Vt0  t0n  0 {vdd}
+
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
 option method=gear reltol=1e-4
 let vh = vsup / 2
 foreach code 0 63
-  let bit = vsup * ($code / 63)
-  alter Vt5 dc = bit
-  alter Vt4 dc = bit
-  alter Vt3 dc = bit
-  alter Vt2 dc = bit
-  alter Vt1 dc = bit
-  alter Vt0 dc = bit
-  alter Vrg dc = 0
+  let bitn = vsup * (1 - $code / 63)
+  alter Vt5 dc = bitn
+  alter Vt4 dc = bitn
+  alter Vt3 dc = bitn
+  alter Vt2 dc = bitn
+  alter Vt1 dc = bitn
+  alter Vt0 dc = bitn
+  alter Vrg dc = vsup
   tran 100p 320n
+  meas tran sq find v(xo.xl.q) at=1n
+  meas tran sqb find v(xo.xl.qb) at=1n
+  echo "start_q_c{$code}_high = $&sq"
+  echo "start_qb_c{$code}_high = $&sqb"
   meas tran ta when v(clk)=$&vh rise=1
   meas tran tb when v(clk)=$&vh rise=5
   let th = (tb - ta) / 4
   set th_s = "$&th"
   destroy all
-  alter Vrg dc = vsup
+  alter Vrg dc = 0
   tran 200p 1300n
+  meas tran sq find v(xo.xl.q) at=1n
+  meas tran sqb find v(xo.xl.qb) at=1n
+  echo "start_q_c{$code}_low = $&sq"
+  echo "start_qb_c{$code}_low = $&sqb"
   meas tran tc when v(clk)=$&vh rise=1
   meas tran td when v(clk)=$&vh rise=5
   let tl = (td - tc) / 4
@@ -49,6 +74,7 @@ foreach code 0 63
   echo "period_high_c{$code}_ns = $&thn"
   echo "period_low_c{$code}_ns = $&tln"
   echo "ratio_error_pct = $&err"
+  echo "ratio_error_c{$code}_pct = $&err"
   destroy all
 end
 .endc

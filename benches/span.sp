@@ -3,39 +3,62 @@ fusee-clock span bench: codes to spare between the 32 MHz code and either end of
 * (T = 2 (R(code) C + td), R linear in the code), so the code that meets 32 MHz is
 * interpolated, rounded to the nearest code as the search ends, and
 * code_spare = min(code, 63 - code); below 2 (or negative, outside the span) misses the row.
+* Each window starts as in the range bench: the .ic holds both ramps at 0 V and the latch's
+* own nodes at Q = 1, QB = 0; start_q_* and start_qb_* are the latch 1 ns after the release.
+* The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
+.include benches/drivers.spice
 .csparam vsup = {vdd}
 XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
 Vd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vrg rng 0 0
-Vt5 t5 0 0
-Vt4 t4 0 0
-Vt3 t3 0 {vdd}
-Vt2 t2 0 0
-Vt1 t1 0 {vdd}
-Vt0 t0 0 0
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+
+* PIN DRIVERS
+Vio vio 0 {vdd}
+XDEN  vio 0 enn  en  pin_driver
+XDRNG vio 0 rngn rng pin_driver
+XDT5  vio 0 t5n  t5  pin_driver
+XDT4  vio 0 t4n  t4  pin_driver
+XDT3  vio 0 t3n  t3  pin_driver
+XDT2  vio 0 t2n  t2  pin_driver
+XDT1  vio 0 t1n  t1  pin_driver
+XDT0  vio 0 t0n  t0  pin_driver
+Ven  enn  0 0
+Vrg  rngn 0 {vdd}
+Vt5  t5n  0 {vdd}
+Vt4  t4n  0 {vdd}
+Vt3  t3n  0 {vdd}
+Vt2  t2n  0 {vdd}
+Vt1  t1n  0 0
+Vt0  t0n  0 {vdd}
+
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
 option method=gear reltol=1e-4
 let vh = vsup / 2
 * code 2 = 000010
-alter Vt3 dc = 0
 tran 100p 320n
+meas tran sq find v(xo.xl.q) at=1n
+meas tran sqb find v(xo.xl.qb) at=1n
+echo "start_q_c2 = $&sq"
+echo "start_qb_c2 = $&sqb"
 meas tran ta when v(clk)=$&vh rise=1
 meas tran tb when v(clk)=$&vh rise=5
 let tw = (tb - ta) / 4
 set t2_s = "$&tw"
 destroy all
 * code 61 = 111101
-alter Vt5 dc = vsup
-alter Vt4 dc = vsup
-alter Vt3 dc = vsup
-alter Vt2 dc = vsup
-alter Vt1 dc = 0
-alter Vt0 dc = vsup
+alter Vt5 dc = 0
+alter Vt4 dc = 0
+alter Vt3 dc = 0
+alter Vt2 dc = 0
+alter Vt1 dc = vsup
+alter Vt0 dc = 0
 tran 100p 320n
+meas tran sq find v(xo.xl.q) at=1n
+meas tran sqb find v(xo.xl.qb) at=1n
+echo "start_q_c61 = $&sq"
+echo "start_qb_c61 = $&sqb"
 meas tran tc when v(clk)=$&vh rise=1
 meas tran td when v(clk)=$&vh rise=5
 let t61 = (td - tc) / 4

@@ -4,18 +4,33 @@ fusee-clock startup bench: from EN rising to every period within 1 % of the sett
 * settling. CLK is written out, and benches/startup_post.py takes every period from its
 * rising edges, the settled period from the last five, counts the hand-overs (fails with
 * fewer than three: design review R1) and prints settle_us.
+* The pins come from drivers (benches/drivers.spice), whose sources give the complement:
+* EN's source falls at 50 ns with a 100 ps edge.
 .include spice/fc_osc.spice
+.include benches/drivers.spice
 XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
 Vd vdd 0 {vdd}
-Ven en 0 pwl(0 0 50n 0 50.1n {vdd})
-Vrg rng 0 0
-Vt5 t5 0 {vdd}
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+
+* PIN DRIVERS
+Vio vio 0 {vdd}
+XDEN  vio 0 enn  en  pin_driver
+XDRNG vio 0 rngn rng pin_driver
+XDT5  vio 0 t5n  t5  pin_driver
+XDT4  vio 0 t4n  t4  pin_driver
+XDT3  vio 0 t3n  t3  pin_driver
+XDT2  vio 0 t2n  t2  pin_driver
+XDT1  vio 0 t1n  t1  pin_driver
+XDT0  vio 0 t0n  t0  pin_driver
+Ven  enn  0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+Vrg  rngn 0 {vdd}
+Vt5  t5n  0 0
+Vt4  t4n  0 {vdd}
+Vt3  t3n  0 {vdd}
+Vt2  t2n  0 {vdd}
+Vt1  t1n  0 {vdd}
+Vt0  t0n  0 {vdd}
+
 .control
 option method=gear reltol=1e-4
 tran 100p 3u

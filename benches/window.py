@@ -1,10 +1,17 @@
 """Runs one ngspice window of the whole oscillator (spice/fc_osc.spice) at a corner.
 
-A window starts settled: the bias solves at the operating point with EN high, both ramps
-are held at 0 V and the latch at Q = 1 (.ic), so no enable transient is simulated. It then
-measures N clock periods after the first rising edge of CLK, and the supply current over
-exactly those periods. The corner's models come from $SIGNOFF_HEADER and the cells from
-$SIGNOFF_NETLIST, as signoff's command benches give them.
+A window starts from an operating point with EN high in which the .ic holds both ramps at
+0 V and the latch's own nodes at Q = 1, QB = 0, so RSTA = 0 and RSTB = VDD follow from the
+latch. The bias and the comparators are at their DC solution there, with both comparator
+outputs high. At t = 0 the .ic is released and ramp A charges from 0 V while ramp B stays
+in reset: the start of ramp A's half-period, except that comparator B has long recovered,
+the bias carries no ripple yet and no enable transient is simulated. The window checks
+that the latch is still at Q = 1, QB = 0 1 ns after the release, then measures N clock
+periods from the first rising edge of CLK (one full period after the release), and the
+supply current over exactly those periods. EN, RANGE and TRIM5..0 come from pin drivers
+(benches/drivers.spice) on a supply of their own, so the current is the oscillator's
+alone. The corner's models come from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST,
+as signoff's command benches give them.
 """
 import os
 import re
@@ -40,22 +47,33 @@ def window(code, vdd, temp, rng=0, periods=4, tstop_ns=None, tstep_ps=100, name=
     netlist = os.environ["SIGNOFF_NETLIST"]
     if tstop_ns is None:  # the slowest expected clock: 20 MHz high range, 5 MHz low range
         tstop_ns = (periods + 2) * (200.0 if rng else 50.0)
-    trims = "\n".join(f"Vt{5 - i} t{5 - i} 0 {bit * vdd}" for i, bit in enumerate(code_bits(code)))
+    trims = "\n".join(f"Vt{5 - i} t{5 - i}n 0 {(1 - bit) * vdd}" for i, bit in enumerate(code_bits(code)))
+    pins = "\n".join(f"XD{pin} vio 0 {pin}n {pin} pin_driver"
+                     for pin in ("en", "rng", "t5", "t4", "t3", "t2", "t1", "t0"))
     half = vdd / 2
     deck = f"""* {name}: code {code}, {vdd} V, {temp} C, range {rng}
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'fc_osc.spice'}
+.include {ROOT / 'benches' / 'drivers.spice'}
 XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
 Vd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vrg rng 0 {rng * vdd}
+Vio vio 0 {vdd}
+{pins}
+Ven enn 0 0
+Vrg rngn 0 {(1 - rng) * vdd}
 {trims}
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
 option method=gear reltol=1e-4 temp={temp}
 tran {tstep_ps}p {tstop_ns}n
+meas tran start_q find v(xo.xl.q) at=1n
+meas tran start_qb find v(xo.xl.qb) at=1n
+meas tran start_rsta find v(xo.rsta) at=1n
+echo "start_q = $&start_q"
+echo "start_qb = $&start_qb"
+echo "start_rsta = $&start_rsta"
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(clk)={half} rise=1
@@ -82,6 +100,9 @@ end
     if done.returncode != 0 or _ERROR.search(log):
         raise SimulationFailed(f"ngspice failed in {log_path}")
     values = {k: float(v) for k, v in _VALUE.findall(log)}
+    start = [values.get(k) for k in ("start_q", "start_qb", "start_rsta")]
+    if None in start or not (start[0] > 0.9 * vdd and start[1] < 0.1 * vdd and start[2] < 0.1 * vdd):
+        raise SimulationFailed(f"the latch did not start at Q = 1, QB = 0, RSTA = 0 ({log_path})")
     if "window_incomplete" in values or "period_ns" not in values:
         raise SimulationFailed(f"fewer than {periods + 1} clock edges in {tstop_ns} ns ({log_path})")
     period = values["period_ns"]

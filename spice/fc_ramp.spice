@@ -32,10 +32,11 @@ XCR6  BANK VSS  cap_cmim w=7u l=8.4u
 XCR7  BANK VSS  cap_cmim w=7u l=8.4u
 XCR8  BANK VSS  cap_cmim w=7u l=8.4u
 XCR9  BANK VSS  cap_cmim w=7u l=8.4u
-* CT takes up the comparator's delay, which does not grow fourfold at the low range's
-* quarter slope, and the bank switch's junction, which the replicas leave out. Its size
-* centres the ratio error between slow_cold and fast_hot (range bench, codes 0 and 63).
-XCT   BANK VSS  cap_cmim w=7u l=12.7u                   $ 133 fF, (4 td_high - td_low)/R0
+* CT makes up the part of the comparator's delay that grows with R, which does not grow
+* fourfold at the low range's quarter slope, and the bank switch's junction, which the
+* replicas leave out. It is a PMOS gate in inversion (channel at VDD), not a cmim unit: the
+* comparator's delay follows the MOS corner, not the cmim one. fc_rdly adds the fixed part.
+XCT   VDD  BANK VDD  VDD sg13_lv_pmos w=4u l=2.2u ng=1     $ ~70 fF, sized on the range bench
 XDG1  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1     $ MN3 gate dummy
 XDG2  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XDG3  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1

@@ -129,3 +129,83 @@ name the run that made them (configuration, bench, corner).
 - **Fix:** none yet in the circuit; the comparator is a first cut (recovery target 0.3 ns,
   pending row fc_cmp and the drift row). 3.67 ns is well inside the 15.6 ns half period
   at 32 MHz, and the startup and powerup benches count full hand-overs at slow_cold.
+
+## fc_cmp: the delay drift of the first cut, three attempts
+
+The first cut's effective delay (ramp crossing V(RTOP) to OUTB falling) moved by up to
+0.42 ns over −40…85 °C × 1.08…1.32 V and its static trip by 10–15 mV, most of the 3.2–4.5 %
+drift. Three fixes were tried on a scratch copy of cmp_delay (ideal ramp at 30 mV/ns, latch
+input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
+
+- **Attempt 1, a resistor-loaded first node.** MN3's node A loaded by 20 kΩ of rhigh into a
+  self-biased inverter (input tied to output), followed by an inverter matched to it, so that
+  the trip sits exactly at I3 = IB and the first delay is an RC. Seen: 1.6–2.2 ns, the static
+  trip moving 5–8 mV with the supply and up to 22 mV once the reference inverter was made
+  NMOS-strong. Cause: the reference inverter's level follows VDD, which moves MP3 towards its
+  knee, and the first inverter has too little gm at its threshold to be fast on tens of mV.
+  Dropped.
+- **Attempt 2, a PMOS cascode on MP3 with a minimum-length reference inverter.** Seen: the
+  reference level fell to 0.26–0.40 V and MN3 ran out of headroom, no trip inside 0…0.6 V.
+  Dropped.
+- **Attempt 3, kept: a PTAT trip offset.** The first cut's delay rose as 1/gm3 with
+  temperature at a flat IB (1.44 / 1.73 / 2.05 ns at −40 / 27 / 85 °C). Tripping below IB
+  advances the fire by (VGS1 − Vtrip)·C/IB, and VGS1 − Vtrip = n·UT·ln(IB/Itrip) plus a
+  constant, which grows with temperature at the same rate. With MP3 at 3/4 of IB the delay's
+  spread over the grid fell from 0.67 to 0.31 ns at once; the final sizes give 0.07–0.17 ns at
+  tt, slow_cold and fast_hot on the ideal ramp.
+
+## fc_cmp: the lifted mirror put MP3 at its knee
+
+- **Seen:** with the first cut's lift diode MNS, node A sat at 0.82–0.90 V, and the static
+  trip moved ±1.6 mV with the supply at every temperature (scratch DC sweep, tt).
+- **Cause:** MP3 had 0.18–0.26 V of VSD at 1.08 V. MN3's own VDS matters far less: its VGS
+  at 10 µA moves 25 mV/V with VDS, and that offset moves only 0.4 mV over −40…85 °C.
+- **Fix:** MND's source on VSS. A sits at one VGS (0.37–0.46 V) and the trip moves 0.3 mV
+  with the supply.
+
+## fc_cmp: MN3's gate charge drifted the period
+
+- **Seen:** with MN3 = MN1 (2 × 2 µm) the comparator's delay was flat on the ideal ramp, yet
+  the whole oscillator ran 1.3 % slow at 85 °C (scratch 3 × 3 grid of fc_osc at code 31, tt).
+- **Cause:** the ramp also charges MN3's inversion charge at the trip, which grows as Vth falls
+  with temperature at a fixed VGS1: about 1.4 fC of 130 fC.
+- **Fix:** MN3 at half of MN1's width, run at IB/2, so the density and the trip are MN1's and
+  the charge is halved; the trip offset was then retuned on the whole-oscillator grid.
+
+## fc_cmp: two comparator faults met while tuning
+
+- **Seen:** at a larger trip offset, and again with an NMOS-threshold output stage, single
+  half-periods were cut short (the 3 × 3 grid read 36 to 57 MHz at 85 °C in places).
+- **Cause:** MP5's drain switch, which cut I5 while the ramp was held, dumped the charge of
+  its internal node onto C when it closed, and C crossed the output threshold at the start of
+  the ramp.
+- **Fix:** MP5 stays on and MNE sinks I5 while the ramp is held (about 1 µA of average
+  current).
+- **Seen:** 'timestep too small' at −40 °C, 1.32 V (tt) and −40 °C (slow_cold), always as
+  RB recovered.
+- **Cause:** the output stage's load MPO (IB/8) took 2–3 ns to pull O back up after the
+  reset, so RB stayed low into the other ramp and the latch's reset priority held SB off.
+- **Fix:** MPR pulls O up while the ramp is held.
+
+## fc_ramp: the 8 MHz bank of node replicas needs a delay correction
+
+- **Seen:** with the bank made of three exact replicas of the ramp node (cmim units and the
+  MOS dummies) behind the top-plate switch, the 8 MHz range ran −8.5 … −9.9 % against a
+  quarter of the high range at every corner (scratch range deck, codes 0 and 63). The corner
+  spread, 4.6 points in the first cut, was now 1.4 points.
+- **Cause:** the comparator's own delay does not grow fourfold at the quarter slope (about
+  1.9 ns at the high slope and 2.8 ns at the low one, bench cmp_delay at tt), and the bank
+  switch's junction on RAMP has no replica.
+- **Fix:** a correction capacitor CT on the bank, sized to centre the error between slow_cold
+  and fast_hot. The replica hand-over delay of the plan, which would follow the delay over
+  the corners, is not built.
+
+## fc_rdac: the corners needed more trim range
+
+- **Seen:** with the new comparator and ramp the 32 MHz codes were 4.6 (fast_hot) and 54.9
+  (slow_cold), 50 codes apart against 42 in the first cut, which left 5 codes for mismatch at
+  fast_hot (scratch range deck).
+- **Cause:** the shorter delay and the smaller MOS share of C_eff let more of the R and C
+  corners through to the period.
+- **Fix:** the trim step from 357 to 410 Ω and the base re-centred: 9.4 and 54.4 codes, and
+  the LSB at slow_cold's code stays under 0.95 % of f.
