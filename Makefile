@@ -9,13 +9,17 @@ CONFIG := signoff/fusee_clock.toml
 RUN := build/run
 WIRED := fc_rdac fc_bias fc_ramp fc_cmp fc_rdly fc_latch
 WIRE := $(WIRED:%=build/wire/%.spice)
+DRAWN := fc_cmp fc_latch fc_ramp
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
-.PHONY: setup run test signoff unit pending bench plots wire crossings FORCE
+.PHONY: setup run test signoff unit pending bench plots wire layout layout-png crossings FORCE
 
 setup:
 	bash .ci/setup.sh
 
-run: wire
+run: wire layout
 	@# signoff sim exits 1 here because row model_accuracy has no value yet (no model: see
 	@# signoff/pending); the bench's own figures must be there, or the job fails.
 	-signoff sim $(CONFIG) trim --corner tt --out $(RUN)/trim
@@ -26,13 +30,14 @@ run: wire
 	$(PYTHON) scripts/plot_waveform.py $(RUN)/startup/spec/startup/tt build/plots/waveform_tt.png
 	@echo "waveform: build/plots/waveform_tt.png"
 
-test: wire unit
-	signoff run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+test: wire layout unit
+	rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
+		$(MAKE) --no-print-directory pending; exit $$rc
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: wire
+signoff: wire layout
 	signoff run $(CONFIG)
 
 pending:
@@ -40,7 +45,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing: make bench B=cmp_delay C=tt
-bench: wire
+bench: wire layout
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),tt)
 
 # simulation copies of the leaf cells with their estimated wire loads (the leaf files,
@@ -49,6 +54,16 @@ wire: $(WIRE)
 
 build/wire/%.spice: spice/%.spice spice/wire/%.loads scripts/wire_netlist.py
 	$(PYTHON) scripts/wire_netlist.py $*
+
+# the drawn cells, one KLayout script each (the GDS is never committed)
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(KLAYOUT) -r layout/$*.py
+
+# the committed layout PNGs
+layout-png: $(GDS)
+	for c in $(DRAWN); do $(KLAYOUT) -rd cell=$$c -r layout/png.py || exit 1; done
 
 # each block's shortest bench at the crossings of the specification's ranges beyond the
 # locked corners (outside CI): make -j2 crossings; logs in build/crossings/CORNER/BENCH.log
@@ -60,7 +75,7 @@ crossings: $(CROSSING_LOGS)
 	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' -e '^exit ' $(CROSSING_LOGS) | tee build/crossings/summary.txt
 
 # a bench that fails or misses a row is recorded in its log, and the others still run
-build/crossings/%.log: FORCE $(WIRE)
+build/crossings/%.log: FORCE $(WIRE) $(GDS)
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
 		--samples 0 -j 1 --out build/crossings/$* > $@ 2>&1; echo "exit $$? $*" >> $@

@@ -15,8 +15,8 @@ XRA vr 0 en vbp rsta rng rampa fc_ramp
 XRB vr 0 en vbp rstb rng rampb fc_ramp
 XCA vc 0 en vbp rampa rbc rsta fc_cmp
 XCB vc 0 en vbp rampb sbc rstb fc_cmp
-XDA vy 0 rng rbc rb fc_rdly
-XDB vy 0 rng sbc sb fc_rdly
+XDA vy 0 rng vbp rbc rb fc_rdly
+XDB vy 0 rng vbp sbc sb fc_rdly
 XL  vl 0 en sb rb rsta rstb clk fc_latch
 CL clk 0 50f
 Vb vb 0 {vdd}
@@ -66,7 +66,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(rampa)=0 v(rampb)=0 v(xl.q)={vdd} v(xl.qb)=0
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 let vh = vsup / 2
 tran 100p 320n
 meas tran ta when v(clk)=$&vh rise=1

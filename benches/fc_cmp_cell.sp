@@ -1,5 +1,7 @@
 fc_cmp_cell: comparator delay on a current ramp and its recovery, bias from fc_bias and fc_rdac at code 32
 .include benches/drivers.spice
+.include spice/fc_bias.spice
+.include spice/fc_rdac.spice
 .csparam vsup = {vdd}
 
 * BIAS AND RESISTOR BRANCH
@@ -35,7 +37,7 @@ Vt5  t5n  0 0
 Vrst rsta 0 pwl(0 0 1u 0 1.0001u {vdd} 1.03u {vdd} 1.0301u 0)
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(vin) v(rtop) v(outb) v(rst)
 tran 20p 1.036u
 let vh = vsup / 2

@@ -10,19 +10,25 @@ change of the code; changes of the code within 1 ns are one change.
   edge, and its settling time is the time from the change to the rising edge from which
   every later period of the segment is within 1 % of that. A segment with fewer than six
   periods has not settled: its settling time is its whole length.
-- A half-period is the time between two CLK edges. Those that end while EN is low or within
-  2 ns of its rising edge are cut by EN on purpose and are left out. A runt is a half-period
-  shorter than 40 % of the reference, half the settled period of the last segment that
-  settled (the deck ends in the high range at the running code).
-- A stop is a gap between CLK edges, or from the last edge to the end, longer than four
-  times the longer settled half-period of the segments it starts and ends in. The bias's
-  restart after EN stretches the first half-periods to about twice their settled length,
-  which is no stop.
+- A half-period is the time between two CLK edges. EN low holds CLK low, so those that
+  overlap an EN pulse, or end within 2 ns of its rising edge, are left out. A runt is a
+  half-period shorter than 40 % of the reference, half the settled period of the last
+  high-range segment that settled (the deck ends in the high range at the running code).
+- A stop is a gap between CLK edges, from an EN rising edge to the next CLK edge, or from
+  the last edge to the end, longer than four times the longer settled half-period of the
+  segments it starts and ends in. The bias's restart after EN stretches the first
+  half-periods to about twice their settled length, which is no stop.
 - An EN pulse has resumed when CLK makes at least three edges after EN rises, within its
   segment.
 
+Every change that the deck makes must be there ($FC_MODES_CHANGES, by default the EN pulses
+of 5 ns and 200 ns, both RANGE edges and the steps to codes 63 and 0), and each RANGE edge
+must fall between 20 % and 80 % of a half-period after the last CLK edge, or the bench has
+not tested what it is for.
+
 Prints runts, stops, resumed, settle_us (the worst), then each change's settle_<change>_us
-and the figures behind them, as 'name = number'. Exits 1 on a missing or garbled file.
+and the figures behind them, as 'name = number'. Exits 1 on a missing or garbled file, a
+missing change, a RANGE edge outside mid-ramp or a figure that can't be taken.
 """
 import os
 import sys
@@ -35,6 +41,8 @@ RUNT_SHARE = 0.4
 EN_GUARD_S = 2e-9
 MERGE_S = 1e-9
 STOP_HALVES = 4
+MID_RAMP = (0.2, 0.8)
+DECK_CHANGES = "en_5ns en_200ns range_low range_high trim_63 trim_0"
 
 
 class DataError(Exception):
@@ -97,7 +105,7 @@ def changes_of(t, en, rng, code, level):
     for k, (time, name) in enumerate(changes):
         if names.count(name) > 1:
             changes[k] = (time, f"{name}_{names[:k].count(name) + 1}")
-    return changes, pulses
+    return changes, pulses, names
 
 
 def settling(rise, start, end):
@@ -112,18 +120,21 @@ def settling(rise, start, end):
     return settled, first - start
 
 
-def analyse(t, clk, en, rng, code, vdd):
+def analyse(t, clk, en, rng, code, vdd, expected=()):
     level = vdd / 2
     rise = crossings(t, clk, level, True)
     fall = crossings(t, clk, level, False)
     edges = np.sort(np.concatenate([rise, fall]))
-    changes, pulses = changes_of(t, en, rng, code, level)
+    changes, pulses, names = changes_of(t, en, rng, code, level)
     if not changes:
         raise DataError("no change of TRIM, EN or RANGE in the run")
+    missing = [name for name in expected if name not in names]
+    if missing:
+        raise DataError(f"changes missing from the run: {', '.join(missing)} (found: {', '.join(names)})")
 
     # segments: (start, end, name); the first one, before any change, has no name
     starts = [t[0]] + [time for time, _ in changes]
-    names = [None] + [name for _, name in changes]
+    segment_names = [None] + [name for _, name in changes]
     ends = []
     for k, start in enumerate(starts):
         end = starts[k + 1] if k + 1 < len(starts) else t[-1]
@@ -132,16 +143,19 @@ def analyse(t, clk, en, rng, code, vdd):
                 end = fall_en
         ends.append(end)
     segments = []
-    for start, end, name in zip(starts, ends, names):
+    for start, end, name in zip(starts, ends, segment_names):
         settled, settle = settling(rise, start, end)
-        segments.append({"start": start, "end": end, "name": name, "settled": settled, "settle": settle})
-    settled = [segment["settled"] for segment in segments if segment["settled"]]
-    if not settled:
-        raise DataError("no segment has enough periods to give the reference half-period")
-    reference = settled[-1] / 2
+        low_range = np.interp((start + end) / 2, t, rng) > level
+        segments.append({"start": start, "end": end, "name": name, "settled": settled,
+                         "settle": settle, "low_range": low_range})
+    high = [segment["settled"] for segment in segments if segment["settled"] and not segment["low_range"]]
+    if not high:
+        raise DataError("no high-range segment has enough periods to give the reference half-period")
+    reference = high[-1] / 2
 
-    def cut_by_en(stop):
-        return any(fall_en <= stop <= rise_en + EN_GUARD_S for fall_en, rise_en in pulses)
+    def cut_by_en(start, stop):
+        return any((start < rise_en and stop > fall_en) or fall_en <= stop <= rise_en + EN_GUARD_S
+                   for fall_en, rise_en in pulses)
 
     def segment_at(time):
         for segment in reversed(segments):
@@ -152,17 +166,23 @@ def analyse(t, clk, en, rng, code, vdd):
     def half_of(segment):
         return segment["settled"] / 2 if segment["settled"] else reference
 
-    halves = [(a, b) for a, b in zip(edges[:-1], edges[1:]) if not cut_by_en(b)]
+    def too_long(start, stop):
+        return stop - start > STOP_HALVES * max(half_of(segment_at(start)), half_of(segment_at(stop)))
+
+    halves = [(a, b) for a, b in zip(edges[:-1], edges[1:]) if not cut_by_en(a, b)]
+    if not halves:
+        raise DataError("no CLK half-period outside the EN pulses")
     runts = [b - a for a, b in halves if b - a < RUNT_SHARE * reference]
-    stops = 0
-    for a, b in halves:
-        if b - a > STOP_HALVES * max(half_of(segment_at(a)), half_of(segment_at(b))):
+    stops = int(sum(bool(too_long(a, b)) for a, b in halves))
+    for _, rise_en in pulses:
+        after = edges[edges > rise_en]
+        if len(after) and too_long(rise_en, after[0]):
             stops += 1
     if len(edges) == 0 or t[-1] - edges[-1] > STOP_HALVES * half_of(segments[-1]):
         stops += 1
 
     resumed = 0
-    for fall_en, rise_en in pulses:
+    for _, rise_en in pulses:
         segment = segment_at(rise_en)
         if np.count_nonzero((edges > rise_en) & (edges < segment["end"])) >= 3:
             resumed += 1
@@ -173,27 +193,35 @@ def analyse(t, clk, en, rng, code, vdd):
         "resumed": resumed,
         "en_pulses": len(pulses),
         "settle_us": max(s["settle"] for s in segments[1:]) * 1e6,
-        "half_period_min_ns": min(b - a for a, b in halves) * 1e9 if halves else 0.0,
+        "half_period_min_ns": min(b - a for a, b in halves) * 1e9,
         "reference_half_period_ns": reference * 1e9,
     }
     for segment in segments[1:]:
         figures[f"settle_{segment['name']}_us"] = segment["settle"] * 1e6
         if segment["settled"]:
             figures[f"freq_{segment['name']}_mhz"] = 1e-6 / segment["settled"]
+
+    # RANGE edges: the phase in the half-period in progress, from the period before it
     for time, name in changes:
-        if name.startswith("range"):
-            before = segment_at(time - 1e-12)
-            last = edges[edges < time]
-            if len(last) and before["settled"]:
-                figures[f"phase_{name}"] = (time - last[-1]) / (before["settled"] / 2)
+        if not name.startswith("range"):
+            continue
+        before = edges[edges < time]
+        if len(before) < 3:
+            raise DataError(f"{name} at {time * 1e6:.4f} us: fewer than three CLK edges before it")
+        phase = (time - before[-1]) / ((before[-1] - before[-3]) / 2)
+        if not MID_RAMP[0] <= phase <= MID_RAMP[1]:
+            raise DataError(f"{name} at {time * 1e6:.4f} us falls at {phase:.2f} of the half-period, "
+                            "not in mid-ramp")
+        figures[f"phase_{name}"] = phase
     return figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    expected = os.environ.get("FC_MODES_CHANGES", DECK_CHANGES).split()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = analyse(*load(os.path.join(folder, "modes_pins.dat")), vdd)
+        figures = analyse(*load(os.path.join(folder, "modes_pins.dat")), vdd, expected)
     except (DataError, KeyError, ValueError) as error:
         print(f"modes_post: {error}", file=sys.stderr)
         sys.exit(1)

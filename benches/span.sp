@@ -34,17 +34,17 @@ Vt0  t0n  0 {vdd}
 
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 let vh = vsup / 2
 * code 2 = 000010
-tran 100p 320n
+tran 200p 180n
 meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c2 = $&sq"
 echo "start_qb_c2 = $&sqb"
 meas tran ta when v(clk)=$&vh rise=1
-meas tran tb when v(clk)=$&vh rise=5
-let tw = (tb - ta) / 4
+meas tran tb when v(clk)=$&vh rise=3
+let tw = (tb - ta) / 2
 set t2_s = "$&tw"
 destroy all
 * code 61 = 111101
@@ -54,14 +54,14 @@ alter Vt3 dc = 0
 alter Vt2 dc = 0
 alter Vt1 dc = vsup
 alter Vt0 dc = 0
-tran 100p 320n
+tran 200p 180n
 meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c61 = $&sq"
 echo "start_qb_c61 = $&sqb"
 meas tran tc when v(clk)=$&vh rise=1
-meas tran td when v(clk)=$&vh rise=5
-let t61 = (td - tc) / 4
+meas tran td when v(clk)=$&vh rise=3
+let t61 = (td - tc) / 2
 let t2 = $t2_s
 let tstar = 1 / 32e6
 let cstar = 2 + (t2 - tstar) / (t2 - t61) * 59

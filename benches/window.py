@@ -35,7 +35,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def window(code, vdd, temp, rng=0, periods=4, tstop_ns=None, tstep_ps=100, name="window", folder=None):
+def window(code, vdd, temp, rng=0, periods=3, tstop_ns=None, tstep_ps=200, name="window", folder=None):
     """Simulates the oscillator at one trim code, supply (V), temperature (C) and range.
 
     Returns a dict: period_ns (mean of the measured periods), freq_mhz, idd_ua (mean
@@ -66,7 +66,7 @@ Vrg rngn 0 {(1 - rng) * vdd}
 {trims}
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option method=gear reltol=1e-4 temp={temp}
+option method=gear reltol=1e-4 rshunt=1e12 temp={temp}
 tran {tstep_ps}p {tstop_ns}n
 meas tran start_q find v(xo.xl.q) at=1n
 meas tran start_qb find v(xo.xl.qb) at=1n

@@ -1,56 +1,199 @@
-Second review of the plan
-=========================
+Review table
+============
 
-Cases found by reading the plan and the specification, each checked here by the shortest
-simulation that shows it. Figures name the bench and corner that made them; the configuration
-is ``signoff/fusee_clock.toml`` unless a copy is named.
+We keep one row for every finding against the design. R1 to R13 come from *Design review of
+the plan* and its second round (*Second round: the revision after the first cut*). Cases 1 and
+2 come from the second review of the plan. F1 to F9 are the faults found while the corners and
+mismatch were closed on the schematic and fc_cmp, fc_latch and fc_ramp were drawn and
+extracted. Each row gives the test or run that shows the fix works. A figure in the status
+column names the bench or row and the corner that made it, and "CI run" is ``make test`` as
+recorded in the README's results.
 
-Case 1: both comparators fired is a stable state at power-up with EN high
--------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 24 24 20 11
 
-**The case.** With EN tied to VDD there is no EN = 0 phase to preset the latch or hold the
-ramps. Before the bias is up both comparator outputs can be low (SB = RB = 0); a plain NAND
-latch then holds Q = QB = 1, both resets are off, both ramps run up past the threshold, and
-both comparators stay fired: CLK stops for good. A supply dip can do the same.
-
-**It held for the plan.** Run on a copy of the project with the patch
-``tests/faults/latch_no_reset_priority.patch`` applied (fc_latch without reset priority),
-bench ``powerup`` at tt (VDD ramped 0 to 1.2 V over 5 us, EN = VDD): CLK rises with the
-supply from about 1.9 us and stays high; 0 hand-overs after the supply is up.
-
-**Fix.** RB has priority in fc_latch: X = NAND(RB, EN) blocks SB while RB is low, so
-SB = RB = 0 gives Q = 0, QB = 1, which resets ramp A; RB is then released, SB sets Q and the
-cycle starts. The same gate gives the EN preset. No limit was eased.
-
-**Kept as a row.** ``powerup_handovers`` (own row, every corner): hand-overs after the
-supply is up in bench ``powerup``, at least three. The planted patch above is listed as a
-fault that this row must catch.
-
-Case 2: the temperature-flat bias current has no source and no port
---------------------------------------------------------------------
-
-**The case.** The plan holds td within +-0.08 ns by biasing the comparator and latch from a
-current that does not fall with temperature, but fc_bias has only VBP, which carries
-IB = VGS/R, and the plan has IB falling about 15 % from 27 to 85 C. A 0.5 ns delay that
-scales as 1/IB would gain 0.09 ns from temperature alone.
-
-**It held for the plan** as written (IB falling 15 %, one bias port).
-
-**Answer in this design.** IB itself is made flat over temperature, so no second port is
-needed: MN1 (fc_bias) runs at its zero-TC point at about 10 uA, where VGS1 hardly moves with
-temperature, and R (fc_rdac) has its first-order TC cancelled at the centre code. Bench
-``bias_tc`` (operating points at -40, 27 and 85 C): IB departs from its 27 C value by at most
-0.55 % (tt), 0.46 % (slow_cold) and 0.66 % (fast_hot). fc_cmp runs on copies of IB through
-VBP; fc_latch is static CMOS with no bias current, so it needs no bias port.
-
-**Kept as a row.** ``bias_flat_over_temperature`` (own row, every corner): bias_tc.ib_spread_pct
-at most 2 %.
-
-**Still open.** A flat IB does not make td flat. Bench ``cmp_delay`` at tt (ramp 30 mV/ns,
-IB from the real fc_bias): td = 1.44 / 1.73 / 2.05 ns at -40 / 27 / 85 C and 1.2 V, and
-supply moves it by at most 0.07 ns at a temperature; spread 0.68 ns over the grid, against the
-+-0.08 ns of the plan's budget. With the current flat, the rise comes from the comparator
-itself; it is not yet broken down by node (the first suspect is the first node's
-transconductance per unit current, which falls as the temperature rises), and the cure lies in
-fc_cmp, not in a second bias port. It stays on the pending list under the
-drift row.
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+     - Status
+   * - R1 the latch never flips
+     - high
+     - Comparator A set the state the latch already held, so ramp A charged on and CLK stopped.
+     - Comparator A drives RB and B drives SB. RSTA = not Q and RSTB = not QB, so a comparator
+       pulse lasts until the latch has flipped.
+     - Bench startup (fails below three hand-overs, tests/test_startup_post.py) and bench
+       latch_handover.
+     - Fixed. Startup @@, latch_handover @@.
+   * - R2 the 8 MHz bank had the wrong sign
+     - high
+     - A bank of 4·CRAMP less a td term made the 8 MHz range run about 13 % fast.
+     - The bank is three replicas of the whole ramp node, larger than 3·CRAMP (F3).
+     - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch, before
+       and after extraction of fc_ramp.
+     - Sign fixed. Ratio rows @@.
+   * - R3 a fixed bank cannot cancel td at both code ends
+     - high
+     - The bank's correction scales with R and td does not, so the ratio fails at the code ends.
+     - RANGE selects a hand-over delay (fc_rdly) and the bank holds three replicas of C_eff (F3).
+     - Bench range prints ratio_error_c0_pct and ratio_error_c63_pct.
+     - @@
+   * - R4 the search ends one LSB low
+     - high
+     - The six-window search ended up to one LSB low and never measured code 0.
+     - Seven-window nearest-code search with an error flag (benches/search.py). The LSB stays
+       under 0.95 % of f.
+     - tests/test_search.py and row trimmed_accuracy. Row trim_logic waits for the RTL search.
+     - Fixed in the transistor search and tests/test_search.py passes. trimmed_accuracy @@. The
+       RTL is not built yet.
+   * - R5 the trim bench measured the transistors' own best code
+     - medium
+     - A transistor search hides the error that the model's code brings.
+     - One trim run a corner judges the transistors at the model's code. A transistor search
+       stands in until the model exists.
+     - Rows trimmed_accuracy and model_accuracy from the one run.
+     - Not built yet. The model does not exist (pending under model_accuracy).
+   * - R6 td variation over temperature and supply
+     - high
+     - With td proportional to 1/IB, a 1.2 ns td moved 0.25 to 0.35 ns over the drift grid.
+     - IB is flat over temperature (MN1 at its zero-TC point). The comparator's own drift is
+       taken up by F2.
+     - Bench cmp_delay at every corner, bench bias_tc and row drift.
+     - Bias part fixed. td and drift @@ (F2).
+   * - R7 the resistor line of the drift budget was too small
+     - medium
+     - RN's share at slow_cold's code gave about 0.72 % against a ±0.4 % line.
+     - The resistor line is ±0.75 %, and RP/RN cancels the first-order TC at the centre code.
+     - Bench rdac_tc (R, TC1 and TC2 at codes 0, 32 and 63, every corner) and row drift.
+     - Fixed for the resistor. rdac_tc @@, drift @@.
+   * - R8 the CI budget assumed a 20-device core
+     - medium
+     - About 500 transients of a 60-device core would take 75 to 150 minutes on 8 cores.
+     - Windows start settled (.ic) and measure 4 periods, codes and ranges are stepped in one
+       run, and only startup and powerup run from enable.
+     - The time of each bench and of the whole CI run, in the README's results.
+     - CI run @@ against 30 minutes.
+   * - R9 the drift route did not address the static trip point
+     - high
+     - With IB already flat, td moved 0.39 to 0.42 ns and the static trip 10 to 15 mV over the
+       grid.
+     - The comparator's drift is split into td and static trip, and MP5 gives a PTAT trip
+       offset that cancels td's TC (F2).
+     - Bench cmp_delay (td and static trip over the grid, every corner) and row drift.
+     - Breakdown @@, drift @@.
+   * - R10 the fixed 8 MHz bank cannot close the ratio at the code ends
+     - high
+     - At fast_hot, code 63, the code-end residual and td's spread add to about 2.4 % against
+       ±2 %.
+     - A bank of ramp-node replicas behind a top-plate switch and a RANGE-selected hand-over
+       delay (F3).
+     - Bench range at codes 0 and 63 at every corner, rows low_range_ratio and
+       low_range_ratio_mismatch.
+     - @@
+   * - R11 the comparator plan spent current above the budget
+     - medium
+     - The plan spent about 100 µW above the comparator and latch lines.
+     - 15 µA a comparator and 10 µA for the latch, from copies of IB. The trip offset (F2), not
+       more current, holds the drift.
+     - Bench currents at tt against the budget, and row power.
+     - Comparators @@, latch @@, power @@.
+   * - R12 a loop-gain probe at RTOP reads a meaningless margin
+     - medium
+     - A break at RTOP leaves the positive loop through MP1 closed, so the margin means nothing.
+     - A Tian probe at VBP cuts every loop of fc_bias (F4).
+     - Bench bias_loop (row bias_stability) and bench bias_startup (row bias_startup).
+     - @@
+   * - R13 wire-load capacitors in the leaf files would fail LVS
+     - medium
+     - An estimated wire capacitor in a leaf file has no device in the layout, so LVS fails.
+     - Wire loads are kept beside the leaf files and written only into simulation copies (F5).
+     - LVS in the fc_cmp, fc_latch and fc_ramp configurations, and tests/test_wire_netlist.py.
+     - Done. LVS @@.
+   * - Case 1 both comparators fired is stable at power-up
+     - high
+     - With EN tied to VDD, SB = RB = 0 before the bias is up holds Q = QB = 1, and CLK stops
+       for good.
+     - RB has priority in fc_latch, so SB = RB = 0 gives Q = 0 and resets ramp A. The same gate
+       gives the EN preset.
+     - Bench powerup (row powerup_handovers, every corner). Fault latch_no_reset_priority must
+       fail that row.
+     - Fixed. powerup_handovers @@, fault @@.
+   * - Case 2 the flat bias current has no source and no port
+     - medium
+     - The plan asked for a temperature-flat bias, but fc_bias carried only IB = VGS/R, falling
+       about 15 % to 85 °C.
+     - IB itself is flat (MN1 at its zero-TC point, R's TC cancelled at the centre code), so no
+       second port is needed.
+     - Bench bias_tc (row bias_flat_over_temperature, every corner).
+     - Fixed. bias_flat_over_temperature @@. The comparator's own drift is F2.
+   * - F1 slow comparator recovery
+     - high
+     - After a ramp reset the output was slow to reach a logic level, because node C's low
+       level sat on a lifted source (0.40 to 0.46 V).
+     - MNO with an IB/8 load (MPO) drives the output, MPR pulls it up while RST is high, and MNE
+       clamps C. MND is a diode to VSS, so the lift is gone.
+     - Bench cmp_delay (recovery_max_ns) and the fc_cmp configuration (row cmp_recovery,
+       extracted).
+     - @@
+   * - F2 comparator delay and trip move over temperature and supply
+     - high
+     - The comparator's delay and trip point drift over the temperature and supply grid.
+     - MP5 stays on and gives a PTAT trip offset (about −30 mV) that cancels td's TC. By
+       design td stays outside the ±0.08 ns band, since the offset trades with td and the
+       drift row judges the sum.
+     - Bench cmp_delay at every corner, on a ramp from a current into the real fc_ramp, and
+       row drift.
+     - @@
+   * - F3 the 8 MHz ratio
+     - high
+     - The 8 MHz range missed the ratio at the code ends and over mismatch.
+     - Bank of three ramp-node replicas (9 cmim units and dummies) behind XMSW with hold-down
+       XMBG, and CT for the switch junction. fc_rdly adds a RANGE-selected replica delay in
+       each comparator's path.
+     - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch. Fault
+       ramp_bank_unit_off must fail row ramp_ratio (fc_ramp configuration) and LVS.
+     - @@
+   * - F4 bias loop stability
+     - medium
+     - The bias loop's margin was not shown with a valid probe and its real loads (R12).
+     - MN4 is 4 µm wide, and RS4 and RZ are resized.
+     - Bench bias_loop (Tian probe at VBP, real ramps and comparators, codes 0 and 63), rows
+       bias_stability (≥ 45°) and bias_startup (≤ 1.0 µs).
+     - @@
+   * - F5 no wire loads, ideal edges
+     - medium
+     - The benches ran without wire loads and with ideal pin edges.
+     - Per-cell load lists go into simulation copies (``make wire``), never into the leaf
+       files. fc_osc loads the nets between cells, and pin drivers sit on EN, RANGE and TRIM.
+     - tests/test_wire_netlist.py and every bench.
+     - Done.
+   * - F6 settled start inconsistent
+     - medium
+     - The settled start set the latch against its own ramp resets.
+     - .ic sets the latch's own nodes (Q = 1, QB = 0) to match RSTA = 0 and RSTB = VDD.
+     - The window benches print start_q and start_qb.
+     - Done.
+   * - F7 code ends swapped
+     - medium
+     - The README and the pending list gave the ratio errors at codes 0 and 63 the wrong way
+       round.
+     - Bench range prints ratio_error_c0_pct and ratio_error_c63_pct by name.
+     - Bench range.
+     - Done.
+   * - F8 pending list lacks unbuilt faults
+     - low
+     - The pending list did not name the faults that cannot be planted before their block
+       exists.
+     - Keys without a colon on the pending list (model fault, logic fault).
+     - The sign-off run of the oscillator's configuration.
+     - Done.
+   * - F9 documents and structure
+     - low
+     - Documents sat in two folders, model/ held non-model code, and cell files carried port
+       summaries and pasted results.
+     - One doc folder, model/ for the Python model only (window runner and search in
+       benches/), and cell files without port summaries or results.
+     - None, a change of structure.
+     - Done.

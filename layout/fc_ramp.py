@@ -18,13 +18,19 @@ CUT = {"Via1": 190, "Via2": 190, "Via3": 190, "Via4": 190, "TopVia1": 420}
 LANDING = {"Metal1": 310, "Metal2": 400, "Metal3": 400, "Metal4": 400, "Metal5": 620, "TopMetal1": 1640}
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
 
+# SIZES
+# width (um), length (um), fingers
+MSW = (64, 0.13, 32)   # XMSW
+CT = (4, 2.4, 1)       # XCT
+
 # MOS ROWS
 # name, width (um), length (um), fingers, net of the even columns, net of the odd columns, gate net,
 # x in um (None: after the last), options. A gate on the rail net is tied to the rail beyond the
 # far edge of the active, through contacts on the listed columns. A net in "outer" takes the
 # band on the rail side and reaches the channel by a Metal2 strap across the device.
 # The ramp source sits in one diffusion between a shorted dummy and the drain dummies, so that
-# every MPS finger has a finger beside it and BANK sees the same drains as RAMP.
+# every MPS finger has a finger beside it and BANK sees the same drains as RAMP. XCT follows
+# the drain dummies, its gate on BANK and its channel on VDD.
 PMOS = [
     ("XMIP", 0.6, 0.13, 1, "VDD", "ENB", "EN", -16.8, {}),
     ("XMGP", 0.6, 0.13, 1, "VDD", "RNGB", "RANGE", None, {}),
@@ -33,7 +39,10 @@ PMOS = [
     ("XDS1", 8, 2, 4, "VDD", "BANK", "VDD", 9.52, {"ties": (2, 4), "pin": 14.28}),
     ("XDS2", 8, 2, 4, "VDD", "BANK", "VDD", 19.04, {"ties": (0, 2, 4), "pin": 23.52}),
     ("XDS3", 8, 2, 4, "VDD", "BANK", "VDD", 28.56, {"ties": (0, 2, 4), "pin": 33.6}),
+    ("XCT", *CT, "VDD", "VDD", "BANK", None, {}),
 ]
+# XMSW keeps RAMP on its inner columns and gives BANK the ends, since RAMP's junction loads the
+# ramp in both ranges. An even finger count leaves RAMP one column fewer than BANK.
 NMOS = [
     ("XMIN", 0.3, 0.13, 1, "VSS", "ENB", "EN", -16.0, {}),
     ("XMGN", 0.3, 0.13, 1, "VSS", "RNGB", "RANGE", None, {}),
@@ -46,7 +55,7 @@ NMOS = [
     ("XDR1", 2, 0.13, 1, "VSS", "BANK", "VSS", None, {"ties": (0,)}),
     ("XMNR", 2, 0.13, 1, "VSS", "RAMP", "RST", None, {}),
     ("XDR2", 2, 0.13, 1, "VSS", "BANK", "VSS", None, {"ties": (0,)}),
-    ("XMSW", 16, 0.13, 8, "BANK", "RAMP", "RANGE", None, {"outer": "BANK"}),
+    ("XMSW", *MSW, "BANK", "RAMP", "RANGE", None, {"outer": "BANK"}),
     ("XDG1", 1, 2, 1, "VSS", "VSS", "BANK", None, {}),
     ("XDG2", 1, 2, 1, "VSS", "VSS", "BANK", None, {}),
     ("XDG3", 1, 2, 1, "VSS", "VSS", "BANK", None, {}),
@@ -61,16 +70,15 @@ TRACKS = {"EN": 0, "RANGE": 0, "RNGB": 1, "BANK": 1, "RST": 2, "VBP": 2, "ENB": 
 GAP = 300
 
 # CAPACITOR ARRAY
-# Twelve units of 7 x 8.4 um in four columns of three, inside a ring of dummy units whose plates
+# Twelve units of 7 x 6.5 um in four columns of three, inside a ring of dummy units whose plates
 # both sit on VSS. Each column is one net with its own TopMetal1 bus in a channel beside it, so
 # BANK's three columns repeat RAMP's wiring three times. RAMP takes the first column with its bus
 # beside the dummies, and the BANK buses lie on the far side of their columns, so no BANK metal
 # runs next to RAMP. The channels hold a bus and its spacing to the plates on both sides.
-UNIT = (7000, 8400)
-PITCH = (11760, 9600)
+UNIT = (7000, 6500)
+PITCH = (UNIT[0] + 4760, UNIT[1] + 1440)  # plates 0.1 um inside the MIM, 1.64 um apart (TM1.b)
 COLUMNS, ROWS = 6, 5
 GROUPS = {1: ("RAMP", -1), 2: ("BANK", 1), 3: ("BANK", 1), 4: ("BANK", 1)}  # net, side of the bus
-CORRECTION = (7000, 12700)
 SPREAD = 3000      # wider outer channels, so RAMP's bus sees no more VSS plate than a BANK bus
 MARGIN = 2500      # VSS plane beyond the outer units
 ISLAND = 1310      # from the plane's edge to the centre of a bus's landing
@@ -276,17 +284,8 @@ def array(drawing, x0, y0):
             drawing.box("TopMetal1", cx, cy - 1000, bx, cy + 1000)
         landings.append((net, bx, bottom))
 
-    # correction cap beside the array
-    x = x0 + COLUMNS * PITCH[0] + SPREAD
-    drawing.pcell("cmim", x, y0, w=f"{CORRECTION[0] / 1000:g}u", l=f"{CORRECTION[1] / 1000:g}u")
-    cx = x + CORRECTION[0] // 2
-    drawing.box("TopMetal1", cx - 820, bottom - 820, cx + 820, y0 + 1000)
-    drawing.stack(cx, bottom, "Metal3", "TopMetal1")
-    drawing.box("Metal3", landings[-1][1], bottom - 700, cx + 100, bottom - 500)
-    drawing.box("Metal3", cx - 100, bottom - 500, cx + 100, bottom)
-
     # VSS plane under every unit
-    right = x + CORRECTION[0] + MARGIN
+    right = x0 + (COLUMNS - 1) * PITCH[0] + SPREAD + width + MARGIN
     top = y0 + (ROWS - 1) * PITCH[1] + height + MARGIN
     drawing.box("Metal5", x0 - SPREAD - MARGIN, y0 - MARGIN, right, top)
     for net, bx, by in landings:

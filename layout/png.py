@@ -18,6 +18,9 @@ view.zoom_fit()
 
 # Drawn layers only, since the kit's marker layers would hide the wiring.
 shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (31, 0), (14, 0), (8, 25)}
+# Upper metals and the MIM, for the capacitor arrays. The Metal5 plane stays hidden, since
+# it would cover the units.
+shown |= {(29, 0), (30, 0), (49, 0), (50, 0), (36, 0), (129, 0), (125, 0), (126, 0)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 

@@ -1,31 +1,10 @@
-* fc_latch -- hand-over latch of the relaxation oscillator: a cross-coupled NAND set/reset
-* latch with active-low inputs, reset priority, EN preset, ramp-reset drivers and CLK buffer.
-* Ports: VDD VSS EN SB RB RSTA RSTB CLK
-*   SB  active-low set from comparator B (ramp B fired): Q rises, then QB falls.
-*   RB  active-low reset from comparator A (ramp A fired): QB rises, then Q falls.
-*       RB has priority: while RB = 0, SB is blocked, so SB = RB = 0 gives Q = 0, QB = 1
-*       (answer to the review case of both comparators fired at power-up with EN high:
-*       ramp A is reset, which releases RB; then SB sets Q = 1 and the cycle starts).
-*   RSTA = not Q, RSTB = not QB: the ramps' reset switches. Each follows the latch output
-*       that switches second, so a comparator pulse lasts until the latch has flipped.
-*   EN  0: Q = 1, QB = 0 (ramp A charges first once EN rises), CLK = 0. 1: CLK follows Q.
-*   CLK full-swing clock, Q AND EN, sized for the standard 50 fF load.
-* Logic, with X = NAND(RB, EN):
-*   QB = EN AND NOT(RB AND Q)          (EN = 0 forces QB = 0)
-*   Q  = NOT(QB AND (SB OR X))         (X = 1 while RB = 0 or EN = 0: SB blocked)
-* Hand-over = three stages (RB -> QB -> Q -> RSTA, or SB -> Q -> QB -> RSTB), each
-* skewed towards the edge it makes in a hand-over: strong pull-up on the input edge,
-* strong pull-down on the feedback edge, weak keepers, reset inverters with strong PMOS.
-* The stack devices gated by ENB (static) and X (high only during an RB pulse) sit on the
-* rail side and are wide: the stacks cost little speed, and their drains stay at VDD, so the
-* width switches no drain charge (X does charge MQPX's gate once a period).
-* Schematic with the bench loads (latch_handover): hand-over 0.112 ns tt, 0.171 slow_cold,
-* 0.081 fast_hot; 5.9 uA at 32 MHz (tt).
-* All devices sg13_lv at L = 0.13u (logic: no bias current, shortest delay).
-* Inputs SB, RB: 8.5 um of gate each (6 um PMOS, 2.5 um NMOS; RB also 1.2 um of the X gate);
-* on a falling edge the bench's comparator model delivers the charge of ~11 fF (SB) and
-* ~13 fF (RB) at tt, Miller charge included.
+* fc_latch -- hand-over latch with reset priority, EN preset, ramp-reset drivers and CLK buffer
 .subckt fc_latch VDD VSS EN SB RB RSTA RSTB CLK
+* RB has priority over SB (X = NAND(RB, EN) blocks SB), so both comparators fired at power-up
+* with EN high resets ramp A, which releases RB, and the cycle starts. Each hand-over passes
+* three stages, each skewed towards the edge it makes: strong pull-up on the input edge,
+* strong pull-down on the feedback edge, weak keepers. The stacks gated by ENB and X sit on
+* the rail side, where their drains stay at VDD. All devices at L = 0.13 um.
 * ENB: minimum inverter; drives MQBE (16 um, static) and MQBEN. Static in operation.
 XMENP ENB  EN   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMENN ENB  EN   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

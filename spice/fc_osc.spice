@@ -9,8 +9,8 @@ XRB VDD VSS EN VBP RSTB RANGE RAMPB fc_ramp
 * output that switches second (RSTA = not Q, RSTB = not QB).
 XCA VDD VSS EN VBP RAMPA RBC RSTA fc_cmp
 XCB VDD VSS EN VBP RAMPB SBC RSTB fc_cmp
-XDA VDD VSS RANGE RBC RB fc_rdly
-XDB VDD VSS RANGE SBC SB fc_rdly
+XDA VDD VSS RANGE VBP RBC RB fc_rdly
+XDB VDD VSS RANGE VBP SBC SB fc_rdly
 XL  VDD VSS EN SB RB RSTA RSTB CLK fc_latch
 
 * WIRE LOADS BETWEEN CELLS

@@ -7,11 +7,11 @@
 XMPS  RAMP VBP  VDD VDD sg13_lv_pmos w=8u l=2u ng=4     $ unit PMOS, as MPR in fc_bias
 
 * CRAMP
-* Three cmim units of 7 x 8.4 um (88 fF each), one instance a unit, so every unit has its
+* Three cmim units of 7 x 6.5 um (about 70 fF each), one instance a unit, so every unit has its
 * own mismatch draw and the bank is a count of units.
-XC1   RAMP VSS  cap_cmim w=7u l=8.4u
-XC2   RAMP VSS  cap_cmim w=7u l=8.4u
-XC3   RAMP VSS  cap_cmim w=7u l=8.4u
+XC1   RAMP VSS  cap_cmim w=7u l=6.5u
+XC2   RAMP VSS  cap_cmim w=7u l=6.5u
+XC3   RAMP VSS  cap_cmim w=7u l=6.5u
 
 * RESET AND POWER-DOWN
 XMNR  RAMP RST  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ start level IB*Ron ~3 mV, small injection
@@ -23,20 +23,21 @@ XMIN  ENB  EN   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Three replicas of the whole ramp node on BANK: three cmim units each, a dummy of MN3's gate (the
 * comparator's input), and dummies of the MPS, MNR and MNE drains. The bank then follows
 * the node's composition over the cmim and MOS corners, so C_low = 4 C_eff.
-XCR1  BANK VSS  cap_cmim w=7u l=8.4u
-XCR2  BANK VSS  cap_cmim w=7u l=8.4u
-XCR3  BANK VSS  cap_cmim w=7u l=8.4u
-XCR4  BANK VSS  cap_cmim w=7u l=8.4u
-XCR5  BANK VSS  cap_cmim w=7u l=8.4u
-XCR6  BANK VSS  cap_cmim w=7u l=8.4u
-XCR7  BANK VSS  cap_cmim w=7u l=8.4u
-XCR8  BANK VSS  cap_cmim w=7u l=8.4u
-XCR9  BANK VSS  cap_cmim w=7u l=8.4u
-* CT makes up the part of the comparator's delay that grows with R, which does not grow
-* fourfold at the low range's quarter slope, and the bank switch's junction, which the
-* replicas leave out. It is a PMOS gate in inversion (channel at VDD), not a cmim unit: the
-* comparator's delay follows the MOS corner, not the cmim one. fc_rdly adds the fixed part.
-XCT   VDD  BANK VDD  VDD sg13_lv_pmos w=4u l=2.2u ng=1     $ ~70 fF, sized on the range bench
+XCR1  BANK VSS  cap_cmim w=7u l=6.5u
+XCR2  BANK VSS  cap_cmim w=7u l=6.5u
+XCR3  BANK VSS  cap_cmim w=7u l=6.5u
+XCR4  BANK VSS  cap_cmim w=7u l=6.5u
+XCR5  BANK VSS  cap_cmim w=7u l=6.5u
+XCR6  BANK VSS  cap_cmim w=7u l=6.5u
+XCR7  BANK VSS  cap_cmim w=7u l=6.5u
+XCR8  BANK VSS  cap_cmim w=7u l=6.5u
+XCR9  BANK VSS  cap_cmim w=7u l=6.5u
+* CT stands for what loads RAMP in the 32 MHz range and has no replica on BANK: the bank
+* switch's junction and, in the drawn cell, the 10 fF between the switch's RAMP and BANK
+* contact columns, which BANK at VSS turns into load. It is a PMOS gate in inversion
+* (channel at VDD), as the junction follows the MOS corner and not the cmim one. The comparator's
+* delay is made up in fc_rdly, not here.
+XCT   VDD  BANK VDD  VDD sg13_lv_pmos w=4u l=2.4u ng=1     $ ~80 fF, sized on the range bench
 XDG1  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1     $ MN3 gate dummy
 XDG2  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XDG3  VSS  BANK VSS VSS sg13_lv_nmos w=1u l=2u ng=1
@@ -52,9 +53,11 @@ XDE3  BANK VSS  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * BANK SWITCH
 * Top-plate NMOS switch: the bank's dummies sit on the substrate, so only a top-plate switch
-* takes them off RAMP. 3/4 of IB flows through it, so Ron < 70 ohm keeps I*Ron < 0.5 mV.
+* takes them off RAMP. 3/4 of IB flows through it near V(RTOP), where at slow_cold (1.08 V,
+* -40 C) its gate drive is barely above threshold: the bank then lags RAMP by a few mV and
+* the 8 MHz range runs fast by a fixed time, so the switch is sized for that corner.
 * In the 32 MHz range MBG holds BANK at VSS, so it never floats.
-XMSW  RAMP RANGE BANK VSS sg13_lv_nmos w=16u l=0.13u ng=8 $ Ron ~50 ohm at VGS = 0.75 V
+XMSW  RAMP RANGE BANK VSS sg13_lv_nmos w=64u l=0.13u ng=32 $ wide for the slow_cold gate drive
 XMBG  BANK RNGB VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMGP  RNGB RANGE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMGN  RNGB RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

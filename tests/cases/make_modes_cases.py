@@ -35,13 +35,17 @@ class Case:
     def step_code(self, time, code):
         self.code.append((time, code))
 
-    def en_pulse(self, length):
-        """EN low for length from 5 ns after the last rising edge of CLK, which EN cuts short;
-        CLK rises again 0.3 ns after EN does."""
-        fall = self.clk[-1] + 5 * NS
-        self.clk.append(fall + 0.2 * NS)
+    def switch_range(self, time):
+        self.rng.append(time)
+
+    def en_pulse(self, length, delay=5 * NS, high=None, restart=0.3 * NS):
+        """EN low for length from delay after the last rising edge of CLK. CLK falls 0.2 ns
+        after EN, or at the end of its high time high if that comes first, and rises again
+        restart after EN does."""
+        fall = self.clk[-1] + delay
+        self.clk.append(min(fall + 0.2 * NS, self.clk[-1] + high) if high else fall + 0.2 * NS)
         self.en += [fall, fall + length]
-        self.t = fall + length + 0.3 * NS
+        self.t = fall + length + restart
         self.clk.append(self.t)
 
     def write(self, name, header, end):
@@ -91,6 +95,39 @@ def settling_case(first_bad, second_bad, resume=True):
     return case, case.t + 400 * NS, first, second
 
 
+def schedule_case(range_high_delay=30 * NS, restart=0.3 * NS):
+    """Every change of benches/modes.sp, in its order: code 0 (40 ns) to 63 (25 ns), back to
+    0 and on to 32 (30 ns), an EN pulse of 5 ns with CLK high and one of 200 ns with CLK low,
+    RANGE to the low range (120 ns) 7.5 ns into a high time and back 30 ns into one (both at
+    half a half-period). CLK rises again restart after the 200 ns pulse ends. Returns the
+    case, its end and the settling times of trim_63, range_high and en_200ns.
+    """
+    case = Case(0)
+    case.run(40 * NS, 8)
+    case.step_code(case.t + 10 * NS, 63)
+    case.run(40 * NS, 1)
+    case.run(25.75 * NS, 3)
+    case.run(25 * NS, 10)
+    case.step_code(case.t + 10 * NS, 0)
+    case.run(25 * NS, 1)
+    case.run(40 * NS, 8)
+    case.step_code(case.t + 10 * NS, 32)
+    case.run(40 * NS, 1)
+    case.run(30 * NS, 8)
+    case.en_pulse(5 * NS)
+    case.run(30 * NS, 8)
+    case.en_pulse(200 * NS, delay=20 * NS, high=15 * NS, restart=restart)
+    case.run(30 * NS, 8)
+    case.switch_range(case.t + 7.5 * NS)
+    case.run(30 * NS, 1)
+    case.run(120 * NS, 8)
+    case.switch_range(case.t + range_high_delay)
+    case.run(120 * NS, 1)
+    case.run(30.9 * NS, 2)
+    case.run(30 * NS, 8)
+    return case, case.t + 10 * NS, 30 * NS + 3 * 25.75 * NS, 90 * NS + 2 * 30.9 * NS, restart
+
+
 for name, counts in (("modes_settle_long_first.dat", (12, 5)), ("modes_settle_short_first.dat", (5, 12))):
     case, end, first, second = settling_case(*counts)
     case.write(name, f"steps to codes 63 and 32 settle in {first / US:.5f} and {second / US:.5f} us, "
@@ -100,3 +137,32 @@ for name, counts in (("modes_settle_long_first.dat", (12, 5)), ("modes_settle_sh
 case, end, _, _ = settling_case(5, 5, resume=False)
 case.write("modes_stuck_after_en.dat",
            "CLK rises once after the EN pulse of 5 ns and stays high for 400 ns: resumed 0, stops 1", end)
+
+
+case, end, trim, high, restart = schedule_case()
+case.write("modes_full_schedule.dat",
+           f"every change of the deck: trim_63 settles in {trim / US:.5f} us, trim_0 in 0.01500, "
+           f"trim_32 in 0.03000, en_5ns and en_200ns in {restart / US:.5f}, range_low in 0.02250 "
+           f"and range_high in {high / US:.5f} us, both RANGE edges at phase 0.5: "
+           "runts 0, stops 0, resumed 2", end)
+
+case, end, trim, high, restart = schedule_case(restart=100 * NS)
+case.write("modes_late_restart.dat",
+           f"as modes_full_schedule.dat, but CLK rises {restart / NS:.0f} ns after the 200 ns EN pulse "
+           f"ends: settle_en_200ns_us {restart / US:.5f}, runts 0, stops 1, resumed 2", end)
+
+case, end, _, _, _ = schedule_case(range_high_delay=57 * NS)
+case.write("modes_range_late.dat",
+           "as modes_full_schedule.dat, but RANGE returns to the high range 57 ns into a 60 ns "
+           "half-period (phase 0.95): not in mid-ramp, the run fails", end)
+
+case = Case(32)
+case.run(30 * NS, 10)
+case.switch_range(case.t + 7.5 * NS)
+case.run(30 * NS, 1)
+case.run(120 * NS, 4)
+case.run(120 * NS, 1, high=10 * NS)
+case.run(120 * NS, 8)
+case.write("modes_low_range_last.dat",
+           "code 32 (30 ns), then the low range (120 ns) to the end, with one 10 ns high time: "
+           "the reference is the high range's 15 ns half-period, so runts 0", case.t + 10 * NS)

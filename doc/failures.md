@@ -209,3 +209,59 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   corners through to the period.
 - **Fix:** the trim step from 357 to 410 Ω and the base re-centred: 9.4 and 54.4 codes, and
   the LSB at slow_cold's code stays under 0.95 % of f.
+
+## fc_ramp and fc_rdly: the 8 MHz ratio with a correction capacitor, three attempts
+
+- **Seen:** attempt 1, the bank of node replicas with a cmim correction CT (commit of the
+  replica bank), and attempt 2, a PMOS gate CT with an eight-stage inverter delay in the
+  hand-over, left the 8 MHz range −2.5 / −2.2 % (tt), −2.7 / −6.0 % (slow_cold) and
+  −4.2 / −3.5 % (fast_hot) from a quarter of the 32 MHz range at codes 0 / 63 (bench range).
+- **Cause:** a breakdown of each half-period into charge, comparator, delay cell and latch
+  (scratch copy of the range deck, both ranges, each corner) showed that the comparator's
+  delay has a part t0 that does not scale with the slope, 2.9 to 3.1 ns at all three corners
+  and about 1.9 ns at code 63, which the 8 MHz range must gain three times over. A CT adds
+  time in proportion to R, so it matches at one code only, and the inverter chain's delay
+  follows the MOS corner, not IB. At slow_cold the 16 µm bank switch, whose gate drive sits
+  barely above threshold at V(RTOP) ≈ 0.48 V, let BANK lag RAMP by 7.3 mV at the trip.
+- **Fix (attempt 3):** fc_rdly starts with a replica of the comparator's output node (IB/8
+  into a node, to an inverter's threshold, on only in the 8 MHz range), which follows IB
+  over code, corner and temperature, then twelve inverters for the gate-delay part; CT shrunk
+  to the bank switch's junction; the switch widened to 64 µm (lag 3.7 mV at slow_cold,
+  code 0, with 32 µm). Scratch copies gave +0.33 / +0.80 % (tt), +0.18 / −0.83 %
+  (slow_cold), −0.49 / +0.05 % (fast_hot); the signed-off figures are in the README.
+
+## fc_ramp: the wider bank switch moved the 32 MHz codes off the top
+
+- **Seen:** with the 64 µm switch the slow_cold 32 MHz code was 69.9, outside 0..63 (bench
+  span), because the switch's junction on RAMP lengthened every period by about 8 %.
+- **First fix, withdrawn:** every resistor of fc_rdac scaled by 0.835 put the codes back, but
+  IB rose by 20 % and the bias branch drew 29.8 µA and the ramps 23.6 µA against their 25 and
+  20 µA (bench currents, tt).
+- **Fix:** the cmim unit from 7 × 8.4 µm to 7 × 6.5 µm in CRAMP and the bank alike, R
+  unchanged: codes 32.2 (tt), 52.5 (slow_cold) and 11.4 (fast_hot), 11 codes spare at each
+  end (bench span).
+
+## Benches: no operating point at slow_cold
+
+- **Seen:** at slow_cold (ss, −40 °C, 1.08 V) some windows of the range and drift benches
+  stopped with "Transient op failed, timestep too small" and NaN on every node once fc_rdly
+  was in the oscillator; gmin and source stepping failed too.
+- **Cause:** not found in full. The same deck converges without the .ic on the ramps and the
+  latch, or with a small conductance from every node to ground.
+- **Fix:** every bench sets `rshunt=1e12` (1 TΩ from each node to ground, 0.5 pA at 0.5 V,
+  against 1 µA on the weakest node of the oscillator).
+
+## fc_ramp: the drawn ramp's 8 MHz ratio came out 5 % low
+
+- **Seen:** the ramp's charge-time ratio (configuration fc_ramp, bench fc_ramp_cell) was
+  3.813 / 3.776 / 3.800 on the extracted layout against 4.015 / 3.959 / 4.012 on the
+  schematic at tt / slow_cold / fast_hot.
+- **Cause:** two parts, each found by editing the extracted netlist at tt. The 64 µm bank
+  switch is extracted as 32 single-finger devices, which the kit's model gives more
+  capacitance on RAMP than one 32-finger device with the same junction areas (about −2.3 %).
+  And 9.6 fF couple RAMP to BANK, 8 fF of it between the switch's side-by-side contact
+  columns, which loads RAMP in the 32 MHz range alone, where BANK is held at VSS (about
+  −3.2 %). Neither can be drawn away at this switch width.
+- **Fix:** CT resized on the oscillator's range bench with the extracted ramp, comparator and
+  latch, and the cell's own ratio row centred on the extracted figure (configuration fc_ramp).
+
