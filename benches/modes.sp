@@ -1,9 +1,10 @@
 fusee-clock modes bench: TRIM, EN and RANGE changed while the oscillator runs
 * One transient from a settled start at code 0 (.ic: ramps at 0 V, latch at Q = 1, QB = 0):
 * TRIM steps 0 -> 63 -> 0 -> 32, then at code 32 (the centre code) EN goes low for 5 ns and
-* for 200 ns, and RANGE switches 0 -> 1 and 1 -> 0 in mid-ramp. Each change
-* is followed by at least 1.7 us (2.2 us in the low range), so the periods 1.5 us after it
-* and a settled tail of five periods lie inside the run. The pins come from drivers
+* for 200 ns, and RANGE switches 0 -> 1 and 1 -> 0 in mid-ramp. Each change is followed
+* by 1.0 us (1.2 us in the low range), which holds the settling and a settled tail of five
+* periods; a change that has not settled within its segment fails, which is stricter than
+* the 1.5 us that the row allows, and keeps the run short. The pins come from drivers
 * (benches/drivers.spice) whose sources give the complement with 100 ps edges.
 * benches/modes_post.py reads CLK, EN, RANGE and the code from modes_pins.dat and prints
 * the runts, stops, resumed EN pulses and the settling after each change.
@@ -12,8 +13,8 @@ fusee-clock modes bench: TRIM, EN and RANGE changed while the oscillator runs
 .csparam vsup = {vdd}
 
 * SCHEDULE
-.param t_trim63=0.3u t_trim0=2.0u t_trim32=3.7u
-.param t_en5=5.4u t_en200=7.105u t_low=9.0125u t_high=11.2625u
+.param t_trim63=0.3u t_trim0=1.3u t_trim32=2.3u
+.param t_en5=3.3u t_en200=4.305u t_low=5.5125u t_high=6.7125u
 
 XO vdd 0 en rng t5 t4 t3 t2 t1 t0 clk fc_osc
 CL clk 0 50f
@@ -63,11 +64,11 @@ Vt0 t0n 0 pwl(0 {vdd} {t_trim63} {vdd} {t_trim63+0.1n} 0 {t_trim0} 0 {t_trim0+0.
 .control
 * reltol 1e-3 and 250 ps steps cut the run by more than half. Against 1e-4 and 100 ps
 * they shorten every period by about 0.2 % alike, so the settling and runt checks, which
-* compare periods with each other, are unmoved. Without rshunt the extracted cells stop the
-* run at 8.5 us with a time step too small.
-option method=gear reltol=1e-3 rshunt=1e12
+* compare periods with each other, are unmoved. Gear integration stopped with a time step
+* too small at 3.19 us on the extracted cells (tt), and the trapezoidal rule passed there.
+option reltol=1e-3 rshunt=1e12
 save v(clk) v(en) v(rng) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 250p 13.1625u
+tran 250p 7.7125u
 let vh = vsup / 2
 let code = 32*(v(t5) gt vh) + 16*(v(t4) gt vh) + 8*(v(t3) gt vh) + 4*(v(t2) gt vh) + 2*(v(t1) gt vh) + (v(t0) gt vh)
 wrdata modes_pins.dat v(clk) v(en) v(rng) code

@@ -2,7 +2,7 @@ fusee-clock powerup bench: EN tied to VDD, supply ramping slowly from 0 V (desig
 * There is no EN = 0 phase, so nothing presets the latch or holds the ramps: before the
 * bias is up both comparator outputs can be low (SB = RB = 0). Without RB's priority in
 * fc_latch that state holds Q = QB = 1, both ramps run free past the threshold and CLK
-* stops for good. VDD rises over 5 us to the corner's supply and stays there 1 us;
+* stops for good. VDD rises over 5 us to the corner's supply and stays there 0.6 us;
 * benches/startup_post.py (enable time = 5 us, count only) counts the hand-overs after the supply is up
 * and row powerup_handovers fails with fewer than three.
 * The pins come from drivers (benches/drivers.spice) on the ramping supply, with their
@@ -25,7 +25,7 @@ XDT0  vdd 0 vdd t0  pin_driver
 
 .control
 option method=gear reltol=1e-4 rshunt=1e12
-tran 200p 6.3u
+tran 200p 5.6u
 wrdata startup_clk.dat v(clk)
 .endc
 .end

@@ -3,8 +3,8 @@ fusee-clock range bench: the 8 MHz range against a quarter of the 32 MHz range, 
 * both ranges stepped inside one run, so a mismatch sample keeps its draw. Each window starts
 * settled: the .ic holds both ramps at 0 V and the latch's own nodes at Q = 1, QB = 0 (so
 * RSTA = 0, RSTB = VDD) while the bias solves at the operating point; the latch's state
-* 1 ns after the release is printed as start_q_* and start_qb_*. Each window measures 2
-* periods from the first rising edge of CLK.
+* 1 ns after the release is printed as start_q_* and start_qb_*. Each window measures one period
+* from the first rising edge of CLK.
 * Prints ratio_error_pct = 100 * (T_low / (4 T_high) - 1) once a code (both are judged),
 * the same as ratio_error_c0_pct and ratio_error_c63_pct, and the periods as
 * period_high_cNN_ns / period_low_cNN_ns.
@@ -48,25 +48,25 @@ foreach code 0 63
   alter Vt1 dc = bitn
   alter Vt0 dc = bitn
   alter Vrg dc = vsup
-  tran 200p 180n
+  tran 200p 120n
   meas tran sq find v(xo.xl.q) at=1n
   meas tran sqb find v(xo.xl.qb) at=1n
   echo "start_q_c{$code}_high = $&sq"
   echo "start_qb_c{$code}_high = $&sqb"
   meas tran ta when v(clk)=$&vh rise=1
-  meas tran tb when v(clk)=$&vh rise=3
-  let th = (tb - ta) / 2
+  meas tran tb when v(clk)=$&vh rise=2
+  let th = (tb - ta)
   set th_s = "$&th"
   destroy all
   alter Vrg dc = 0
-  tran 500p 650n
+  tran 500p 440n
   meas tran sq find v(xo.xl.q) at=1n
   meas tran sqb find v(xo.xl.qb) at=1n
   echo "start_q_c{$code}_low = $&sq"
   echo "start_qb_c{$code}_low = $&sqb"
   meas tran tc when v(clk)=$&vh rise=1
-  meas tran td when v(clk)=$&vh rise=3
-  let tl = (td - tc) / 2
+  meas tran td when v(clk)=$&vh rise=2
+  let tl = (td - tc)
   let th = $th_s
   let err = 100 * (tl / (4 * th) - 1)
   let thn = th * 1e9

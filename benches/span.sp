@@ -37,14 +37,14 @@ Vt0  t0n  0 {vdd}
 option method=gear reltol=1e-4 rshunt=1e12
 let vh = vsup / 2
 * code 2 = 000010
-tran 200p 180n
+tran 200p 120n
 meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c2 = $&sq"
 echo "start_qb_c2 = $&sqb"
 meas tran ta when v(clk)=$&vh rise=1
-meas tran tb when v(clk)=$&vh rise=3
-let tw = (tb - ta) / 2
+meas tran tb when v(clk)=$&vh rise=2
+let tw = (tb - ta)
 set t2_s = "$&tw"
 destroy all
 * code 61 = 111101
@@ -54,14 +54,14 @@ alter Vt3 dc = 0
 alter Vt2 dc = 0
 alter Vt1 dc = vsup
 alter Vt0 dc = 0
-tran 200p 180n
+tran 200p 120n
 meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c61 = $&sq"
 echo "start_qb_c61 = $&sqb"
 meas tran tc when v(clk)=$&vh rise=1
-meas tran td when v(clk)=$&vh rise=3
-let t61 = (td - tc) / 2
+meas tran td when v(clk)=$&vh rise=2
+let t61 = (td - tc)
 let t2 = $t2_s
 let tstar = 1 / 32e6
 let cstar = 2 + (t2 - tstar) / (t2 - t61) * 59

@@ -33,7 +33,7 @@ Vt0  t0n  0 {vdd}
 
 .control
 option method=gear reltol=1e-4 rshunt=1e12
-tran 200p 3u
+tran 200p 2u
 wrdata startup_clk.dat v(clk) v(xo.rampa) v(xo.rampb) v(xo.rtop)
 echo "t_enable_ns = 50"
 .endc

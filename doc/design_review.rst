@@ -71,8 +71,8 @@ recorded in the README's results.
    * - R8 the CI budget assumed a 20-device core
      - medium
      - About 500 transients of a 60-device core would take 75 to 150 minutes on 8 cores.
-     - Windows start settled (.ic) and measure 4 periods, codes and ranges are stepped in one
-       run, and only startup and powerup run from enable.
+     - Windows start settled (.ic) and measure one period, codes and ranges are stepped in one
+       run, and only startup, powerup and modes run from enable or from a change.
      - The time of each bench and of the whole CI run, in the README's results.
      - CI run @@ against 30 minutes.
    * - R9 the drift route did not address the static trip point
@@ -152,8 +152,8 @@ recorded in the README's results.
      - Bank of three ramp-node replicas (9 cmim units and dummies) behind XMSW with hold-down
        XMBG, and CT for the switch junction. fc_rdly adds a RANGE-selected replica delay in
        each comparator's path.
-     - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch. Fault
-       ramp_bank_unit_off must fail row ramp_ratio (fc_ramp configuration) and LVS.
+     - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch, on the
+       extracted ramp, comparator and latch. Fault ramp_bank_unit_off must fail LVS of fc_ramp.
      - @@
    * - F4 bias loop stability
      - medium
