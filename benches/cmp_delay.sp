@@ -79,7 +79,7 @@ foreach tc 27 -40 85
     let v90 = $vv * 0.9
     set vh = "$&vh"
     set v90 = "$&v90"
-    dc Vins 0.3 0.6 0.1m
+    dc Vins 0.3 0.6 0.5m
     meas dc vstat find v(vins) when v(outs)=$vh fall=1
     let offs = (vstat - $thr) * 1e3
     set offs = "$&offs"
@@ -87,7 +87,7 @@ foreach tc 27 -40 85
     destroy all
 
 * 32 MHz slope: effective delay from V(RTOP), own delay from the static trip, recovery
-    tran 10p 60n
+    tran 20p 60n
     meas tran tx when v(ramp)=$thr rise=1
     meas tran ts when v(ramp)=$vstat rise=1
     meas tran tf when v(outb)=$vh fall=1
@@ -105,7 +105,7 @@ foreach tc 27 -40 85
     reset
     option temp = $tc
     alter Vrg dc = 0
-    tran 20p 120n
+    tran 50p 120n
     meas tran ts when v(ramp)=$vstat rise=1
     meas tran tf when v(outb)=$vh fall=1
     let tdl = (tf - ts) * 1e9
