@@ -10,7 +10,7 @@ XL1 l1 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
 Vl l1 0 0.3
 Vd vdd 0 {vdd}
 .control
-option method=gear rshunt=1e12
+option method=gear rshunt=1e12 gmin=1e-11
 * values are kept in variables: each op opens a new plot
 option temp=-40
 op

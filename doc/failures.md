@@ -250,6 +250,10 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   latch, or with a small conductance from every node to ground.
 - **Fix:** every bench sets `rshunt=1e12` (1 TΩ from each node to ground, 0.5 pA at 0.5 V,
   against 1 µA on the weakest node of the oscillator).
+- **Seen again:** in the first clean-clone CI run, mismatch sample 18 at fast_hot stopped
+  35 ns into its 32 MHz window with "Timestep too small, trouble with node xo.rtop".
+- **Fix:** `gmin=1e-11` beside rshunt in every window bench; the same deck then ran through,
+  as it did with the trapezoidal rule (modes already runs on it). maxord=2 did not help.
 
 ## fc_ramp: the drawn ramp's 8 MHz ratio came out 5 % low
 
@@ -264,4 +268,18 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   −3.2 %). Neither can be drawn away at this switch width.
 - **Fix:** CT resized on the oscillator's range bench with the extracted ramp, comparator and
   latch, and the cell's own ratio row centred on the extracted figure (configuration fc_ramp).
+
+## CI: the whole run went far past 30 minutes
+
+- **Seen:** with the drawn cells extracted and fc_rdly in both paths, a whole `make test` was
+  not through after 48 minutes on 8 cores: each range window pair took 100 to 200 s, drift
+  600 s, startup 400 s, and the modes bench alone 18 minutes a corner. The comparator bench
+  ran into its 30-minute time-out.
+- **Cause:** every window measured four periods at a fixed 100 to 200 ps step, the modes
+  schedule left 1.7 µs after each change, and cmp_delay swept its static trip in 0.1 mV
+  steps, 3000 operating points at each of nine grid points.
+- **Fix:** windows measure one period from a settled start (within 0.02 % of the two-period
+  figure, range bench at tt), startup runs 2 µs and powerup 5.6 µs, modes leaves 1.0 µs
+  after each change and runs at tt in CI, and cmp_delay steps 0.5 mV with interpolation. A
+  larger time step (1 to 2 ns) was tried and dropped: it moved the periods by 0.37 %.
 
