@@ -21,7 +21,7 @@ XPSB sb sba vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XNSB sb sba 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
-option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 rshunt=1e12 gmin=1e-11
 save v(rb) v(sb) v(rsta) v(rstb) v(vdd)
 tran 5p 9n
 let half = mean(v(vdd))/2

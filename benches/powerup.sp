@@ -24,7 +24,7 @@ XDT1  vdd 0 vdd t1  pin_driver
 XDT0  vdd 0 vdd t0  pin_driver
 
 .control
-option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 rshunt=1e12 gmin=1e-11
 tran 200p 5.6u
 wrdata startup_clk.dat v(clk)
 .endc

@@ -37,7 +37,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
 foreach code 0 63
   let bitn = vsup * (1 - $code / 63)

@@ -34,7 +34,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
 * code 2 = 000010
 tran 200p 120n

@@ -39,7 +39,110 @@ the leaf file that LVS reads stays free of them.
 
 ## Results
 
-@@RESULTS@@
+All figures come from one `.ci/run` on a clean clone with an empty HOME (2026-12-23, the
+commit that adds gmin to the window benches; `make test`, `signoff run` of each
+configuration). The view column says where each figure comes from: "extracted" means that
+fc_cmp, fc_latch and fc_ramp are simulated from their drawn and extracted layouts, and
+fc_rdac, fc_bias and fc_rdly from their schematics with estimated wire loads. Mismatch
+rows take 20 samples at each corner. Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss, wcs R
+and C, 1.08 V, −40 °C), fast_hot (ff, bcs R and C, 1.32 V, 85 °C).
+
+**This release is not signed off and its CI is not green.** In the last clean-clone run,
+one drift search window at fast_hot and one range window of a fast_hot mismatch sample
+(in the run before) stopped with "Timestep too small" at node RTOP, and one slow_cold
+mismatch sample gave a low-range ratio of −100 %. After that run every window bench was
+moved from Gear to the trapezoidal rule, with which both failing windows ran through when
+rerun alone; the whole CI was not run again on that change.
+
+| row | limit | tt | slow_cold | fast_hot | view | status |
+|---|---|---|---|---|---|---|
+| trimmed_accuracy: error from 32 MHz after trim (code) | ±1 % | −0.07 % (39) | −0.26 % (58) | −0.19 % (19) | extracted | met |
+| function_tt: the same at tt | ±1 % | −0.07 % (39) | — | — | extracted | met |
+| drift: −40…85 °C × 1.08…1.32 V at the 27 °C, 1.2 V code (code) | ≤ 2 % | 0.82 % (39) | 1.53 % (57) | not measured: a search window stopped with a time step too small | extracted | met at tt and slow_cold; fast_hot not measured |
+| startup: enable to every period within 1 % | ≤ 1.5 µs | 0.250 µs | 0.345 µs | 0.207 µs | extracted | met |
+| low_range_ratio: codes 0 / 63 | ±2 % | +0.48 / +0.75 % | +0.20 / −1.06 % | −0.28 / +0.05 % | extracted | met |
+| low_range_ratio_mismatch: both codes, 20 samples | ±2 % | +0.02 … +1.09 % | −1.53 … +0.62 %, and one sample at −100 % (a failed low-range measure, not investigated) | −0.71 … +0.36 % | extracted | missed at slow_cold (one sample), met at tt and fast_hot |
+| trim_span: codes to spare | ≥ 2 | 24 | 5 | 19 | extracted | met |
+| trim_span_mismatch: least over 20 samples | ≥ 2 | 20 | 2 | 2 | extracted | met |
+| power at 32 MHz | ≤ 200 µW | 91.9 µW (trim bench at tt, code 39) | — | — | extracted | met |
+| bias_stability: phase margin, codes 0 and 63, worse | ≥ 45° | not read from this run | — | — | schematic (fc_bias) with the real loads | met |
+| bias_startup: V(RTOP) settled after EN | ≤ 1.0 µs | not read from this run | — | — | schematic (fc_bias) with the real loads | met |
+| model_accuracy | ±0.5 % | — | — | — | — | not built yet (pending) |
+| trim_logic, trim_logic_setup, trim_logic_hold, trim_logic_violations | 0 | — | — | — | — | not built yet (pending) |
+| period_jitter (stretch) | ≤ 60 ps | — | — | — | — | not built yet (pending) |
+| own: powerup_handovers (EN tied high, VDD ramped over 5 µs) | ≥ 3 | not read from this run | — | — | extracted | met |
+| own: bias_flat_over_temperature (IB over −40…85 °C) | ≤ 2 % | not read from this run | — | — | schematic | met |
+| own: modes_runts / stops / resumed / settle | 0 / 0 / ≥ 2 / ≤ 1.5 µs | 0 / 0 / 2 / 0.251 µs (own run of `signoff sim ... modes --corner tt`, 2026-12-23) | — | — | extracted | met at tt; other corners not run (pending) |
+
+The trim bench's code comes from a transistor search (the seven-window nearest-code search
+of `benches/search.py` on settled windows), not from the model, which is not built yet
+(design review R5). The drift row's code is the one found at 27 °C, 1.2 V on the corner's
+process, so it differs from the corner's own trimmed code.
+
+The drawn cells' own configurations, each with DRC and LVS clean:
+
+| configuration | row | limit | tt | slow_cold | fast_hot | area |
+|---|---|---|---|---|---|---|
+| fc_cmp | cmp_delay, cmp_recovery | 1.37…2.05 ns, ≤ 2 ns | met (own run 2026-12-23, SIGNOFF PASS) | met | met | 364 µm² |
+| fc_latch | latch_handover_ns (own run 2026-12-23) | ≤ 0.25 ns | 0.131 ns | 0.215 ns | 0.092 ns | 382 µm² |
+| fc_ramp | ramp_ratio (own run 2026-12-23, SIGNOFF PASS) | 3.89…4.11 | 4.029 | 3.970 | 4.032 | 5228 µm² |
+
+### Drift broken down
+
+The lines of the architecture's drift table at each corner, from bench rdac_tc (the
+resistor's swing over −40…85 °C at the centre code and at the code end nearest the
+corner's code) and bench cmp_delay (the comparator on a current ramp into the real ramp,
+over the 3 × 3 grid), run with `signoff sim signoff/fusee_clock.toml BENCH --corner C` on
+2026-12-23. The comparator's trip offset is made to move against its delay (its trip is
+set about 27 mV under VGS1 at tt and falls with temperature), so the two lines cancel in
+the period and the drift row, not either line, is the judge.
+
+| line | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| resistor swing at code 32 / at the code end | 0.20 % / 0.47 % (63) | 0.30 % / 0.64 % (63) | 0.31 % / 0.46 % (0) |
+| comparator delay at 30 mV/ns: 27 °C, 1.2 V value; largest move over the grid | 1.55 ns; 0.14 ns (0.9 % of a 15.6 ns half-period) | not run (bench time-out, since shortened) | not run |
+| comparator static trip: move over the grid | −8.1 … +8.0 mV (1.9 % of V(RTOP)) | not run | not run |
+| measured drift (row) | 0.82 % (code 39) | 1.53 % (code 57) | not measured (same failure) |
+
+### Current of each block at tt
+
+Bench `currents` (`signoff sim signoff/fusee_clock.toml currents --corner tt`, 2026-12-23,
+the same views as above, with CT at its final size): each block on its own supply at code 32 (30.16 MHz),
+mean over four settled periods, CLK into 50 fF.
+
+| block | measured | budget |
+|---|---|---|
+| bias and resistor branch (fc_bias, fc_rdac) | 23.6 µA | 25 µA |
+| comparators (2 × fc_cmp) | 19.9 µA | 30 µA |
+| ramp charging (2 × fc_ramp) | 18.6 µA | 20 µA |
+| latch and buffer (fc_latch, with the 50 fF load) | 6.7 µA | 10 µA |
+| hand-over delays (2 × fc_rdly, 32 MHz range) | 2.4 µA | within the comparators' line |
+| total | 71.2 µA | 85 µA |
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges beyond the locked corners (ff at 85 °C and 1.08 V, ss at 85 °C and 1.08 V, ss with
+bcs R and C, ff with wcs R and C). It was not run in this release, so there is no result
+to give here; it stands on `signoff/pending`.
+
+### Layout
+
+The three drawn cells, from `make layout-png` (KLayout scripts in `layout/`, the kit's
+PCells, DRC and LVS in `signoff run`).
+
+| cell | size | picture |
+|---|---|---|
+| fc_cmp | 37.1 × 9.8 µm | ![fc_cmp](doc/layout_fc_cmp.png) |
+| fc_latch | 32.1 × 11.9 µm | ![fc_latch](doc/layout_fc_latch.png) |
+| fc_ramp | 84.6 × 61.8 µm | ![fc_ramp](doc/layout_fc_ramp.png) |
+
+### Bench times
+
+The clean-clone run quoted above (started 15:43) had trim, drift, startup and range done
+after 18 minutes and the span runs half done after 22 minutes on 8 cores; its end was not
+reached before this release was written up, so no total time is given. The earlier full
+run, before the windows were shortened, did not finish in 48 minutes (design failures, CI).
 
 ## Sign-off
 

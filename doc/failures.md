@@ -283,3 +283,14 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   after each change and runs at tt in CI, and cmp_delay steps 0.5 mV with interpolation. A
   larger time step (1 to 2 ns) was tried and dropped: it moved the periods by 0.37 %.
 
+## Benches: a time step too small at RTOP on fast_hot (open)
+
+- **Seen:** in the last clean-clone CI run, with Gear integration and gmin = 1e-11, the drift
+  bench's search window at fast_hot (code 24, 27 °C, 1.2 V) stopped 29 ns in with "Timestep
+  too small, trouble with node xo.rtop", so drift was not measured there; and one slow_cold
+  mismatch sample of the range bench gave a ratio of −100 %.
+- **Cause:** not found. The same window runs through with the trapezoidal rule.
+- **Fix so far:** every window bench now uses the trapezoidal rule (reltol 1e-4, rshunt and
+  gmin kept). The whole CI has not been run again on it, and the −100 % sample is not
+  explained; both stand on the pending list.
+
