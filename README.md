@@ -140,8 +140,9 @@ PCells, DRC and LVS in `signoff run`).
 ### Bench times
 
 The clean-clone run quoted above (started 15:43) had trim, drift, startup and range done
-after 18 minutes and the span runs half done after 22 minutes on 8 cores; its end was not
-reached before this release was written up, so no total time is given. The earlier full
+after 18 minutes on 8 cores, and its spec check of the oscillator's configuration took
+2083 s (35 minutes), over the 30 minutes of design review R8; it ended ERROR on that check
+(the drift window above), so that run is SIGNOFF FAIL. The earlier full
 run, before the windows were shortened, did not finish in 48 minutes (design failures, CI).
 
 ## Sign-off
