@@ -8,11 +8,11 @@
 * charged by IB/8 to an inverter's threshold, so X copies that node (same mirror, same
 * threshold) and follows IB over code, corner and temperature. The starved stage runs in
 * the 8 MHz range only: in the 32 MHz range XSE is off and XSN holds X low.
-XSE   se   RNGB VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSE   se   RNGB VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ enable, wide against XSP
 XSP   X    VBP  se   VDD sg13_lv_pmos w=1u l=2u ng=1    $ IB/8, as MPO in fc_cmp
-XSN   X    IN   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSN   X    IN   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clears X within the reset
 XCX   VDD  X    VDD  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  $ sets the starved part, range bench
-XZP   d0   X    VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XZP   d0   X    VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum: its gate is part of X
 XZN   d0   X    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * INVERTER CHAIN
