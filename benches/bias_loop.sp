@@ -80,7 +80,7 @@ Vin  vin  0 {vinb}
 .nodeset v(xlb.xl.q)={vdd} v(xlb.xl.qb)=0
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 foreach code 0 63
   let vc = vsup * $code / 63
   alterparam vcode = $&vc

@@ -31,7 +31,7 @@ XDN en enb 0  0  sg13_lv_nmos w=0.15u l=0.13u ng=1
 Venb enb 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 tran 1n 2.1u
 let vh = vsup / 2
 meas tran ten when v(en)=$&vh rise=1

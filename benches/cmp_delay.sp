@@ -47,7 +47,7 @@ XN3  Y  x  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ic v(xl.q)={vdd} v(xl.qb)=0
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 set worst_dev = 0
 set worst_rec = 0
 set omin = 1e9

@@ -66,7 +66,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(rampa)=0 v(rampb)=0 v(xl.q)={vdd} v(xl.qb)=0
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
 tran 100p 320n
 meas tran ta when v(clk)=$&vh rise=1

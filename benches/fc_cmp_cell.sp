@@ -37,7 +37,7 @@ Vt5  t5n  0 0
 Vrst rsta 0 pwl(0 0 1u 0 1.0001u {vdd} 1.03u {vdd} 1.0301u 0)
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 save v(vin) v(rtop) v(outb) v(rst)
 tran 20p 1.036u
 let vh = vsup / 2

@@ -29,7 +29,7 @@ Vrg  rngn 0 {vdd}
 Vrst rsta 0 pwl(0 0 1u 0 1.0001u {vdd})
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 save v(rst) v(ramp) v(rtop)
 let vh = vsup / 2
 

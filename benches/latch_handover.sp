@@ -46,7 +46,7 @@ Ven enn 0 pwl(0 0 {ten1} 0 {ten1+0.1n} {vdd} {ten1+3n} {vdd} {ten1+3.1n} 0
 .ic v(xo.rampa)={both*0.7} v(xo.rampb)={both*0.7} v(xo.xl.q)={vdd} v(xo.xl.qb)={both*vdd}
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 define mx(a,b) (a+b+abs(a-b))/2
 define mn(a,b) (a+b-abs(a-b))/2
 * value of x at t0 (mean over the 0.2 ns before it; nodes are static there)
@@ -86,7 +86,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     alterparam vdd = $&vcur
     reset
     * options after reset, which drops those set before it
-    option reltol=1e-4 rshunt=1e12 gmin=1e-11 temp=$&tcur
+    option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11 temp=$&tcur
   end
   save v(xo.rb) v(xo.sb) v(xo.rsta) v(xo.rstb) v(vdd)
   tran 20p 90n
@@ -156,7 +156,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     alterparam ten1 = $&ten1c
     alterparam ten2 = $&ten2c
     reset
-    option reltol=1e-4 rshunt=1e12 gmin=1e-11
+    option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
     save v(xo.xl.q) v(xo.xl.qb) v(clk) v(en) v(vdd)
     let tx = ten2c + 5n
     tran 20p $&tx
@@ -195,7 +195,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     alterparam ten2 = 2
     alterparam both = 1
     reset
-    option reltol=1e-4 rshunt=1e12 gmin=1e-11
+    option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
     save v(xo.rb) v(xo.sb) v(xo.xl.q) v(xo.xl.qb) v(clk) v(vdd)
     tran 20p 60n
     let vh = mean(v(vdd))/2

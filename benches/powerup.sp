@@ -1,10 +1,13 @@
 fusee-clock powerup bench: EN tied to VDD, supply ramping slowly from 0 V (design review, second round, case 1)
 * There is no EN = 0 phase, so nothing presets the latch or holds the ramps: before the
-* bias is up both comparator outputs can be low (SB = RB = 0). Without RB's priority in
-* fc_latch that state holds Q = QB = 1, both ramps run free past the threshold and CLK
-* stops for good. VDD rises over 5 us to the corner's supply and stays there 0.6 us;
-* benches/startup_post.py (enable time = 5 us, count only) counts the hand-overs after the supply is up
-* and row powerup_handovers fails with fewer than three.
+* bias is up both comparator outputs could be low (SB = RB = 0), and without RB's priority
+* in fc_latch that state would hold Q = QB = 1 with both ramps free. VDD rises over 5 us to
+* the corner's supply and stays there 0.6 us; benches/startup_post.py (enable time = 5 us,
+* count only) counts the hand-overs after the supply is up, and row powerup_handovers fails
+* with fewer than three. With the priority removed from the latch (the planted fault) this
+* bench still counts more than three at every corner (design failures, "The latch fault is
+* not caught at power-up"): in this design the power-up does not reach SB = RB = 0, so the
+* priority itself is held by row latch_reset_priority of configuration fc_latch.
 * The pins come from drivers (benches/drivers.spice) on the ramping supply, with their
 * inputs tied: EN and TRIM5 follow VDD up, RANGE and TRIM4..0 stay low.
 .include spice/fc_osc.spice
@@ -24,7 +27,7 @@ XDT1  vdd 0 vdd t1  pin_driver
 XDT0  vdd 0 vdd t0  pin_driver
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 tran 200p 5.6u
 wrdata startup_clk.dat v(clk)
 .endc

@@ -7,7 +7,8 @@ fusee-clock range bench: the 8 MHz range against a quarter of the 32 MHz range, 
 * from the first rising edge of CLK.
 * Prints ratio_error_pct = 100 * (T_low / (4 T_high) - 1) once a code (both are judged),
 * the same as ratio_error_c0_pct and ratio_error_c63_pct, and the periods as
-* period_high_cNN_ns / period_low_cNN_ns.
+* period_high_cNN_ns / period_low_cNN_ns. A window without two rising edges of CLK (a failed
+* transient among them) prints window_incomplete_cNN instead, so the row has no value.
 * The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
 .include benches/drivers.spice
@@ -37,7 +38,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
 foreach code 0 63
   let bitn = vsup * (1 - $code / 63)
@@ -53,9 +54,14 @@ foreach code 0 63
   meas tran sqb find v(xo.xl.qb) at=1n
   echo "start_q_c{$code}_high = $&sq"
   echo "start_qb_c{$code}_high = $&sqb"
+  let ta = -1
+  let tb = -1
   meas tran ta when v(clk)=$&vh rise=1
   meas tran tb when v(clk)=$&vh rise=2
-  let th = (tb - ta)
+  let th = -1
+  if ta > 0 and tb > ta
+    let th = (tb - ta)
+  end
   set th_s = "$&th"
   destroy all
   alter Vrg dc = 0
@@ -64,17 +70,26 @@ foreach code 0 63
   meas tran sqb find v(xo.xl.qb) at=1n
   echo "start_q_c{$code}_low = $&sq"
   echo "start_qb_c{$code}_low = $&sqb"
+  let tc = -1
+  let td = -1
   meas tran tc when v(clk)=$&vh rise=1
   meas tran td when v(clk)=$&vh rise=2
-  let tl = (td - tc)
+  let tl = -1
+  if tc > 0 and td > tc
+    let tl = (td - tc)
+  end
   let th = $th_s
-  let err = 100 * (tl / (4 * th) - 1)
-  let thn = th * 1e9
-  let tln = tl * 1e9
-  echo "period_high_c{$code}_ns = $&thn"
-  echo "period_low_c{$code}_ns = $&tln"
-  echo "ratio_error_pct = $&err"
-  echo "ratio_error_c{$code}_pct = $&err"
+  if th > 0 and tl > 0
+    let err = 100 * (tl / (4 * th) - 1)
+    let thn = th * 1e9
+    let tln = tl * 1e9
+    echo "period_high_c{$code}_ns = $&thn"
+    echo "period_low_c{$code}_ns = $&tln"
+    echo "ratio_error_pct = $&err"
+    echo "ratio_error_c{$code}_pct = $&err"
+  else
+    echo "window_incomplete_c{$code} = 1"
+  end
   destroy all
 end
 .endc

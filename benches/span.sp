@@ -5,6 +5,8 @@ fusee-clock span bench: codes to spare between the 32 MHz code and either end of
 * code_spare = min(code, 63 - code); below 2 (or negative, outside the span) misses the row.
 * Each window starts as in the range bench: the .ic holds both ramps at 0 V and the latch's
 * own nodes at Q = 1, QB = 0; start_q_* and start_qb_* are the latch 1 ns after the release.
+* A window without two rising edges of CLK (a failed transient among them) prints
+* window_incomplete instead of the figures, so the row has no value.
 * The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
 .include benches/drivers.spice
@@ -34,7 +36,7 @@ Vt0  t0n  0 {vdd}
 
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
 * code 2 = 000010
 tran 200p 120n
@@ -42,9 +44,14 @@ meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c2 = $&sq"
 echo "start_qb_c2 = $&sqb"
+let ta = -1
+let tb = -1
 meas tran ta when v(clk)=$&vh rise=1
 meas tran tb when v(clk)=$&vh rise=2
-let tw = (tb - ta)
+let tw = -1
+if ta > 0 and tb > ta
+  let tw = (tb - ta)
+end
 set t2_s = "$&tw"
 destroy all
 * code 61 = 111101
@@ -59,22 +66,31 @@ meas tran sq find v(xo.xl.q) at=1n
 meas tran sqb find v(xo.xl.qb) at=1n
 echo "start_q_c61 = $&sq"
 echo "start_qb_c61 = $&sqb"
+let tc = -1
+let td = -1
 meas tran tc when v(clk)=$&vh rise=1
 meas tran td when v(clk)=$&vh rise=2
-let t61 = (td - tc)
-let t2 = $t2_s
-let tstar = 1 / 32e6
-let cstar = 2 + (t2 - tstar) / (t2 - t61) * 59
-let cnear = floor(cstar + 0.5)
-let spare = cnear
-if 63 - cnear < spare
-  let spare = 63 - cnear
+let t61 = -1
+if tc > 0 and td > tc
+  let t61 = (td - tc)
 end
-let f2 = 1e-6 / t2
-let f61 = 1e-6 / t61
-echo "freq_c2_mhz = $&f2"
-echo "freq_c61_mhz = $&f61"
-echo "code_est = $&cstar"
-echo "code_spare = $&spare"
+let t2 = $t2_s
+if t2 > 0 and t61 > 0
+  let tstar = 1 / 32e6
+  let cstar = 2 + (t2 - tstar) / (t2 - t61) * 59
+  let cnear = floor(cstar + 0.5)
+  let spare = cnear
+  if 63 - cnear < spare
+    let spare = 63 - cnear
+  end
+  let f2 = 1e-6 / t2
+  let f61 = 1e-6 / t61
+  echo "freq_c2_mhz = $&f2"
+  echo "freq_c61_mhz = $&f61"
+  echo "code_est = $&cstar"
+  echo "code_spare = $&spare"
+else
+  echo "window_incomplete = 1"
+end
 .endc
 .end

@@ -32,7 +32,7 @@ Vt1  t1n  0 {vdd}
 Vt0  t0n  0 {vdd}
 
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 tran 200p 2u
 wrdata startup_clk.dat v(clk) v(xo.rampa) v(xo.rampb) v(xo.rtop)
 echo "t_enable_ns = 50"

@@ -66,7 +66,7 @@ Vrg rngn 0 {(1 - rng) * vdd}
 {trims}
 .ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
 .control
-option reltol=1e-4 rshunt=1e12 gmin=1e-11 temp={temp}
+option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11 temp={temp}
 tran {tstep_ps}p {tstop_ns}n
 meas tran start_q find v(xo.xl.q) at=1n
 meas tran start_qb find v(xo.xl.qb) at=1n

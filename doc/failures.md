@@ -249,7 +249,8 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 - **Cause:** not found in full. The same deck converges without the .ic on the ramps and the
   latch, or with a small conductance from every node to ground.
 - **Fix:** every bench sets `rshunt=1e12` (1 TΩ from each node to ground, 0.5 pA at 0.5 V,
-  against 1 µA on the weakest node of the oscillator).
+  against 1 µA on the weakest node of the oscillator). The absolute tolerances were found
+  later to be the larger part (the section on a time step too small at RTOP below).
 - **Seen again:** in the first clean-clone CI run, mismatch sample 18 at fast_hot stopped
   35 ns into its 32 MHz window with "Timestep too small, trouble with node xo.rtop".
 - **Fix:** `gmin=1e-11` beside rshunt in every window bench; the same deck then ran through,
@@ -283,14 +284,38 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   after each change and runs at tt in CI, and cmp_delay steps 0.5 mV with interpolation. A
   larger time step (1 to 2 ns) was tried and dropped: it moved the periods by 0.37 %.
 
-## Benches: a time step too small at RTOP on fast_hot (open)
+## Benches: a time step too small at RTOP, and no operating point under mismatch
 
-- **Seen:** in the last clean-clone CI run, with Gear integration and gmin = 1e-11, the drift
+- **Seen:** in the last clean-clone CI runs, with Gear integration and gmin = 1e-11, the drift
   bench's search window at fast_hot (code 24, 27 °C, 1.2 V) stopped 29 ns in with "Timestep
-  too small, trouble with node xo.rtop", so drift was not measured there; and one slow_cold
-  mismatch sample of the range bench gave a ratio of −100 %.
-- **Cause:** not found. The same window runs through with the trapezoidal rule.
-- **Fix so far:** every window bench now uses the trapezoidal rule (reltol 1e-4, rshunt and
-  gmin kept). The whole CI has not been run again on it, and the −100 % sample is not
-  explained; both stand on the pending list.
+  too small, trouble with node xo.rtop"; on the trapezoidal rule, the patched copy of the
+  latch fault stopped the same way 4.62 µs into the powerup bench at fast_hot, as comparator B
+  fired. Mismatch samples 1 and 12 of the range bench at slow_cold had no operating point in
+  the 8 MHz window (gmin and source stepping failed), and the bench printed a ratio of −100 %
+  from the empty window.
+- **Cause:** Newton's convergence test, with reltol = 1e-4 (for the periods) on the default
+  absolute floors of 1 µV and 1 pA. Each of the three decks was run again with one option
+  changed: the powerup window ran through with vntol = 10 µV and abstol = 100 pA, with
+  reltol = 1e-3, with Gear, and without rshunt, and stopped again without gmin; the two
+  operating points converged at once with the two floors raised, and not with 1000 DC
+  iterations and 100 gmin and source steps.
+- **Fix:** every bench that used reltol = 1e-4 now sets vntol = 1e-5 and abstol = 1e-10:
+  10 µV is 0.3 ps of a ramp's 30 mV/ns and 100 pA is 10⁻⁵ of the weakest branch's 10 µA. The
+  range bench at slow_cold then ran all 20 samples (ratio −1.57 … +0.65 %, nominal −1.149 %
+  at code 63 against −1.214 % before, signoff sim range --corner slow_cold --samples 20).
+  The range and span benches now print window_incomplete instead of a figure when a window
+  has fewer than two rising edges of CLK, so such a window leaves the row without a value.
 
+## The latch fault is not caught at power-up
+
+- **Seen:** with the latch's reset priority removed (tests/faults/latch_no_reset_priority.patch,
+  schematic and layout), the powerup bench still counted 37 / 31 / 42 hand-overs at tt /
+  slow_cold / fast_hot (signoff sim powerup on a patched copy), against at least three: the
+  fault the design review's case 1 describes does not arise on this oscillator's power-up.
+- **Cause:** SB = RB = 0 with EN high did not occur in that bench at any corner; why the
+  comparators do not both fire during the supply ramp was not traced further.
+- **Fix:** row latch_reset_priority (configuration fc_latch, bench latch_cell) drives SB and
+  RB low together with EN high on the drawn latch and asks for RSTA high and RSTB low 2 ns
+  later; it gives 1.00 VDD at each corner, and about 0 with the patch, so the fault is caught
+  there. The oscillator-level entry stays in configuration fusee_clock as a listed miss
+  (signoff/pending, fault-powerup), run only with --release.
