@@ -21,8 +21,9 @@ change of the code; changes of the code within 1 ns are one change.
 - An EN pulse has resumed when CLK makes at least three edges after EN rises, within its
   segment.
 
-Every change that the deck makes must be there ($FC_MODES_CHANGES, by default the EN pulses
-of 5 ns and 200 ns, both RANGE edges and the steps to codes 63 and 0), and each RANGE edge
+Every change that the deck makes must be there ($FC_MODES_CHANGES, from each modes bench's
+post line; by default all six of the three decks together: the EN pulses of 5 ns and 200 ns,
+both RANGE edges and the steps to codes 63 and 0), and each RANGE edge
 must fall between 20 % and 80 % of a half-period after the last CLK edge, or the bench has
 not tested what it is for.
 

@@ -26,27 +26,27 @@ recorded in the README's results.
        pulse lasts until the latch has flipped.
      - Bench startup (fails below three hand-overs, tests/test_startup_post.py) and bench
        latch_handover.
-     - Fixed. Startup 0.250 / 0.345 / 0.207 µs with 117 / 98 / 138 hand-overs in 2 µs (tt / slow_cold / fast_hot, CI run); latch_handover_ns 0.131 / 0.215 / 0.092 ns on the drawn latch.
+     - Fixed. Startup 0.250 / 0.345 / 0.207 µs with 117 / 98 / 138 hand-overs in 2 µs (tt / slow_cold / fast_hot, CI run); latch_handover_ns 0.131 / 0.215 / 0.092 ns on the drawn latch (fc_latch).
    * - R2 the 8 MHz bank had the wrong sign
      - high
      - A bank of 4·CRAMP less a td term made the 8 MHz range run about 13 % fast.
      - The bank is three replicas of the whole ramp node, larger than 3·CRAMP (F3).
      - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch, before
        and after extraction of fc_ramp.
-     - Sign fixed. Ratio −1.06 … +0.75 % at the corners; mismatch −1.53 … +1.09 % with one slow_cold sample failed (pending).
+     - Fixed. Ratio −1.15 … +0.68 % at the corners; mismatch −1.57 … +1.05 % over 60 samples (CI run).
    * - R3 a fixed bank cannot cancel td at both code ends
      - high
      - The bank's correction scales with R and td does not, so the ratio fails at the code ends.
      - RANGE selects a hand-over delay (fc_rdly) and the bank holds three replicas of C_eff (F3).
      - Bench range prints ratio_error_c0_pct and ratio_error_c63_pct.
-     - Met at the corners on the extracted core: +0.48 / +0.75 % (tt), +0.20 / −1.06 % (slow_cold), −0.28 / +0.05 % (fast_hot), codes 0 / 63.
+     - Met at the corners on the extracted core: +0.52 / +0.68 % (tt), +0.21 / −1.15 % (slow_cold), −0.29 / −0.02 % (fast_hot), codes 0 / 63 (CI run).
    * - R4 the search ends one LSB low
      - high
      - The six-window search ended up to one LSB low and never measured code 0.
      - Seven-window nearest-code search with an error flag (benches/search.py). The LSB stays
        under 0.95 % of f.
      - tests/test_search.py and row trimmed_accuracy. Row trim_logic waits for the RTL search.
-     - Fixed in the transistor search and tests/test_search.py passes. trimmed_accuracy −0.07 / −0.26 / −0.19 % (CI run). The
+     - Fixed in the transistor search and tests/test_search.py passes. trimmed_accuracy −0.12 / −0.32 / −0.14 % (CI run). The
        RTL is not built yet.
    * - R5 the trim bench measured the transistors' own best code
      - medium
@@ -61,7 +61,7 @@ recorded in the README's results.
      - IB is flat over temperature (MN1 at its zero-TC point). The comparator's own drift is
        taken up by F2.
      - Bench cmp_delay at every corner, bench bias_tc and row drift.
-     - Bias part fixed. td 1.55 ns moving 0.14 ns over the grid at tt (cmp_delay); drift 0.82 / 1.53 % (tt / slow_cold), fast_hot not measured (F2).
+     - Bias part fixed. td 1.55 / 1.70 / 1.44 ns moving 0.14 / 0.17 / 0.10 ns over the grid (cmp_delay); drift 0.78 / 1.51 / 1.69 % (CI run), see F2.
    * - R7 the resistor line of the drift budget was too small
      - medium
      - RN's share at slow_cold's code gave about 0.72 % against a ±0.4 % line.
@@ -74,7 +74,7 @@ recorded in the README's results.
      - Windows start settled (.ic) and measure one period, codes and ranges are stepped in one
        run, and only startup, powerup and modes run from enable or from a change.
      - The time of each bench and of the whole CI run, in the README's results.
-     - Open: the last clean-clone run was not timed to its end (README, bench times); the windows were shortened to one period.
+     - Met: the clean-clone run of commit dbb7304 took 21.7 minutes on 8 cores (README, bench times).
    * - R9 the drift route did not address the static trip point
      - high
      - With IB already flat, td moved 0.39 to 0.42 ns and the static trip 10 to 15 mV over the
@@ -82,7 +82,7 @@ recorded in the README's results.
      - The comparator's drift is split into td and static trip, and MP5 gives a PTAT trip
        offset that cancels td's TC (F2).
      - Bench cmp_delay (td and static trip over the grid, every corner) and row drift.
-     - Breakdown at tt in the README (resistor 0.20 %, td 0.14 ns, trip ±8 mV); slow_cold and fast_hot not run. Drift 0.82 / 1.53 %, fast_hot not measured.
+     - Breakdown at every corner in the README (resistor 0.20 / 0.30 / 0.31 %, td 0.14 / 0.17 / 0.10 ns, trip ±8.1 / ±8.8 / ±7.8 mV). Drift 0.78 / 1.51 / 1.69 % (CI run).
    * - R10 the fixed 8 MHz bank cannot close the ratio at the code ends
      - high
      - At fast_hot, code 63, the code-end residual and td's spread add to about 2.4 % against
@@ -91,20 +91,20 @@ recorded in the README's results.
        delay (F3).
      - Bench range at codes 0 and 63 at every corner, rows low_range_ratio and
        low_range_ratio_mismatch.
-     - As R3: met at the corners; the mismatch row has one failed slow_cold sample (pending).
+     - As R3: met at the corners and over mismatch (CI run).
    * - R11 the comparator plan spent current above the budget
      - medium
      - The plan spent about 100 µW above the comparator and latch lines.
      - 15 µA a comparator and 10 µA for the latch, from copies of IB. The trip offset (F2), not
        more current, holds the drift.
      - Bench currents at tt against the budget, and row power.
-     - Comparators 19.9 µA, latch 6.7 µA (bench currents, tt); power 91.9 µW.
+     - Comparators 19.9 µA, latch 6.7 µA (bench currents, tt); power 92.1 µW (CI run).
    * - R12 a loop-gain probe at RTOP reads a meaningless margin
      - medium
      - A break at RTOP leaves the positive loop through MP1 closed, so the margin means nothing.
      - A Tian probe at VBP cuts every loop of fc_bias (F4).
      - Bench bias_loop (row bias_stability) and bench bias_startup (row bias_startup).
-     - Not read from the last run; bench bias_loop is in the configuration (earlier schematic runs: 87.2 / 101.3 / 66.7°).
+     - Met: phase margin 86.3 / 100.1 / 65.7° at the worse code (code 0) at tt / slow_cold / fast_hot (CI run).
    * - R13 wire-load capacitors in the leaf files would fail LVS
      - medium
      - An estimated wire capacitor in a leaf file has no device in the layout, so LVS fails.
@@ -117,9 +117,9 @@ recorded in the README's results.
        for good.
      - RB has priority in fc_latch, so SB = RB = 0 gives Q = 0 and resets ramp A. The same gate
        gives the EN preset.
-     - Bench powerup (row powerup_handovers, every corner). Fault latch_no_reset_priority must
-       fail that row.
-     - Fixed. powerup_handovers not read from the last run; the fault now patches the schematic and the layout (LVS-clean), its catch not yet confirmed in a whole run.
+     - Bench powerup (row powerup_handovers, every corner), and row latch_reset_priority of
+       configuration fc_latch. Fault latch_no_reset_priority must fail a row.
+     - Fixed in the latch; the case does not arise at power-up. powerup_handovers 37 / 31 / 42 (CI run), and 37 / 31 / 42 with the fault too (signoff sim powerup on a patched copy), so the fault is not caught there (pending, fault-powerup). Row latch_reset_priority (fc_latch, drawn latch) gives 1.00 VDD, and about 0 with the fault, which it catches (CI run).
    * - Case 2 the flat bias current has no source and no port
      - medium
      - The plan asked for a temperature-flat bias, but fc_bias carried only IB = VGS/R, falling
@@ -127,7 +127,7 @@ recorded in the README's results.
      - IB itself is flat (MN1 at its zero-TC point, R's TC cancelled at the centre code), so no
        second port is needed.
      - Bench bias_tc (row bias_flat_over_temperature, every corner).
-     - Fixed. bias_flat_over_temperature not read from the last run. The comparator's own drift is F2.
+     - Fixed. bias_flat_over_temperature 0.18 / 0.08 / 0.20 % (CI run). The comparator's own drift is F2.
    * - F1 slow comparator recovery
      - high
      - After a ramp reset the output was slow to reach a logic level, because node C's low
@@ -145,7 +145,7 @@ recorded in the README's results.
        drift row judges the sum.
      - Bench cmp_delay at every corner, on a ramp from a current into the real fc_ramp, and
        row drift.
-     - Partly: td moves 0.14 ns and the trip ±8 mV at tt, against ±0.08 ns and ±1.8 mV; the two cancel in the period (drift 0.82 % tt, 1.53 % slow_cold).
+     - Partly: td moves 0.14 / 0.17 / 0.10 ns and the trip ±8.1 / ±8.8 / ±7.8 mV at tt / slow_cold / fast_hot, against ±0.08 ns and ±1.8 mV; the two cancel in the period (drift 0.78 / 1.51 / 1.69 %, CI run).
    * - F3 the 8 MHz ratio
      - high
      - The 8 MHz range missed the ratio at the code ends and over mismatch.
@@ -154,14 +154,14 @@ recorded in the README's results.
        each comparator's path.
      - Bench range at codes 0 and 63, rows low_range_ratio and low_range_ratio_mismatch, on the
        extracted ramp, comparator and latch. Fault ramp_bank_unit_off must fail LVS of fc_ramp.
-     - Met at the corners (replica delay, see R3); mismatch row open (one sample).
+     - Met at the corners and over mismatch (see R3); fault ramp_bank_unit_off caught by LVS (CI run).
    * - F4 bias loop stability
      - medium
      - The bias loop's margin was not shown with a valid probe and its real loads (R12).
      - MN4 is 4 µm wide, and RS4 and RZ are resized.
      - Bench bias_loop (Tian probe at VBP, real ramps and comparators, codes 0 and 63), rows
        bias_stability (≥ 45°) and bias_startup (≤ 1.0 µs).
-     - Not read from the last run (earlier schematic runs: margin 87.2 / 101.3 / 66.7°, start-up 0.251 / 0.300 / 0.205 µs).
+     - Met: margin 86.3 / 100.1 / 65.7°, bias start-up 0.261 / 0.311 / 0.210 µs at tt / slow_cold / fast_hot (CI run).
    * - F5 no wire loads, ideal edges
      - medium
      - The benches ran without wire loads and with ideal pin edges.

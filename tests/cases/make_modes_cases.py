@@ -1,7 +1,7 @@
 """Writes the pin waveforms of tests/test_modes_post.py into tests/cases/.
 
 Each case lists CLK's edges and the EN, RANGE and code changes, and is written as
-benches/modes.sp writes it: wrdata columns 'time clk time en time rng time code', with
+the modes benches write it: wrdata columns 'time clk time en time rng time code', with
 points 5 ps either side of every edge, so the edges at VDD/2 fall exactly on the listed
 times. VDD is 1.2 V. A header line gives the case's known answers.
 Run from anywhere: python3 tests/cases/make_modes_cases.py
@@ -96,10 +96,10 @@ def settling_case(first_bad, second_bad, resume=True):
 
 
 def schedule_case(range_high_delay=30 * NS, restart=0.3 * NS):
-    """Every change of benches/modes.sp, in its order: code 0 (40 ns) to 63 (25 ns), back to
-    0 and on to 32 (30 ns), an EN pulse of 5 ns with CLK high and one of 200 ns with CLK low,
-    RANGE to the low range (120 ns) 7.5 ns into a high time and back 30 ns into one (both at
-    half a half-period). CLK rises again restart after the 200 ns pulse ends. Returns the
+    """Every change of the three modes decks in one schedule: code 0 (40 ns) to 63 (25 ns),
+    back to 0 and on to 32 (30 ns), an EN pulse of 5 ns with CLK high and one of 200 ns with
+    CLK low, RANGE to the low range (120 ns) 7.5 ns into a high time and back 30 ns into one
+    (both at half a half-period). CLK rises again restart after the 200 ns pulse ends. Returns the
     case, its end and the settling times of trim_63, range_high and en_200ns.
     """
     case = Case(0)

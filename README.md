@@ -39,40 +39,46 @@ the leaf file that LVS reads stays free of them.
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone with an empty HOME (2026-12-23, the
-commit that adds gmin to the window benches; `make test`, `signoff run` of each
-configuration). The view column says where each figure comes from: "extracted" means that
-fc_cmp, fc_latch and fc_ramp are simulated from their drawn and extracted layouts, and
-fc_rdac, fc_bias and fc_rdly from their schematics with estimated wire loads. Mismatch
-rows take 20 samples at each corner. Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss, wcs R
-and C, 1.08 V, −40 °C), fast_hot (ff, bcs R and C, 1.32 V, 85 °C).
+The specification's rows come from one `.ci/run` on a clean clone with an empty HOME
+(2026-12-23, commit dbb7304, the first with the benches' raised absolute tolerances: design
+failures, "a time step too small at RTOP"; `make test`, `signoff run` of each
+configuration, 21.7 minutes on 8 cores). The view column says where each figure comes from: "extracted" means that fc_cmp, fc_latch and fc_ramp are simulated
+from their drawn and extracted layouts, and fc_rdac, fc_bias and fc_rdly from their
+schematics with estimated wire loads. Mismatch rows take 20 samples at each corner.
+Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss, wcs R and C, 1.08 V, −40 °C), fast_hot (ff,
+bcs R and C, 1.32 V, 85 °C).
 
-**This release is not signed off and its CI is not green.** In the last clean-clone run,
-one drift search window at fast_hot and one range window of a fast_hot mismatch sample
-(in the run before) stopped with "Timestep too small" at node RTOP, and one slow_cold
-mismatch sample gave a low-range ratio of −100 %. After that run every window bench was
-moved from Gear to the trapezoidal rule, with which both failing windows ran through when
-rerun alone; the whole CI was not run again on that change.
+**This release is not signed off.** The oscillator's configuration ends SIGNOFF OPEN: every
+transistor row below is met at every corner and over mismatch, and what fails is on
+`signoff/pending` (the model, the trim logic and its flow, the jitter row). The three
+drawn cells' configurations end SIGNOFF PASS. The latch fault is not caught by the
+oscillator's power-up row, a listed miss (below), and fc_rdly is not drawn.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
-| trimmed_accuracy: error from 32 MHz after trim (code) | ±1 % | −0.07 % (39) | −0.26 % (58) | −0.19 % (19) | extracted | met |
-| function_tt: the same at tt | ±1 % | −0.07 % (39) | — | — | extracted | met |
-| drift: −40…85 °C × 1.08…1.32 V at the 27 °C, 1.2 V code (code) | ≤ 2 % | 0.82 % (39) | 1.53 % (57) | not measured: a search window stopped with a time step too small | extracted | met at tt and slow_cold; fast_hot not measured |
+| trimmed_accuracy: error from 32 MHz after trim (code) | ±1 % | −0.12 % (39) | −0.32 % (58) | −0.14 % (19) | extracted | met |
+| function_tt: the same at tt | ±1 % | −0.12 % (39) | — | — | extracted | met |
+| drift: −40…85 °C × 1.08…1.32 V at the 27 °C, 1.2 V code (code) | ≤ 2 % | 0.78 % (39) | 1.51 % (57) | 1.69 % (17) | extracted | met |
 | startup: enable to every period within 1 % | ≤ 1.5 µs | 0.250 µs | 0.345 µs | 0.207 µs | extracted | met |
-| low_range_ratio: codes 0 / 63 | ±2 % | +0.48 / +0.75 % | +0.20 / −1.06 % | −0.28 / +0.05 % | extracted | met |
-| low_range_ratio_mismatch: both codes, 20 samples | ±2 % | +0.02 … +1.09 % | −1.53 … +0.62 %, and one sample at −100 % (a failed low-range measure, not investigated) | −0.71 … +0.36 % | extracted | missed at slow_cold (one sample), met at tt and fast_hot |
+| low_range_ratio: codes 0 / 63 | ±2 % | +0.52 / +0.68 % | +0.21 / −1.15 % | −0.29 / −0.02 % | extracted | met |
+| low_range_ratio_mismatch: both codes, 20 samples | ±2 % | +0.03 … +1.05 % | −1.57 … +0.65 % | −0.69 … +0.32 % | extracted | met |
 | trim_span: codes to spare | ≥ 2 | 24 | 5 | 19 | extracted | met |
-| trim_span_mismatch: least over 20 samples | ≥ 2 | 20 | 2 | 2 | extracted | met |
-| power at 32 MHz | ≤ 200 µW | 91.9 µW (trim bench at tt, code 39) | — | — | extracted | met |
-| bias_stability: phase margin, codes 0 and 63, worse | ≥ 45° | not read from this run | — | — | schematic (fc_bias) with the real loads | met |
-| bias_startup: V(RTOP) settled after EN | ≤ 1.0 µs | not read from this run | — | — | schematic (fc_bias) with the real loads | met |
+| trim_span_mismatch: least over 20 samples | ≥ 2 | 20 | 2 | 17 | extracted | met |
+| power at 32 MHz | ≤ 200 µW | 92.1 µW (trim bench at tt, code 39) | — | — | extracted | met |
+| bias_stability: phase margin, codes 0 / 63 | ≥ 45° | 86.3 / 105.5° | 100.1 / 106.6° | 65.7 / 91.4° | schematic (fc_bias) with the real loads | met |
+| bias_startup: V(RTOP) settled after EN | ≤ 1.0 µs | 0.261 µs | 0.311 µs | 0.210 µs | schematic (fc_bias) with the real loads | met |
 | model_accuracy | ±0.5 % | — | — | — | — | not built yet (pending) |
 | trim_logic, trim_logic_setup, trim_logic_hold, trim_logic_violations | 0 | — | — | — | — | not built yet (pending) |
 | period_jitter (stretch) | ≤ 60 ps | — | — | — | — | not built yet (pending) |
-| own: powerup_handovers (EN tied high, VDD ramped over 5 µs) | ≥ 3 | not read from this run | — | — | extracted | met |
-| own: bias_flat_over_temperature (IB over −40…85 °C) | ≤ 2 % | not read from this run | — | — | schematic | met |
-| own: modes_runts / stops / resumed / settle | 0 / 0 / ≥ 2 / ≤ 1.5 µs | 0 / 0 / 2 / 0.251 µs (own run of `signoff sim ... modes --corner tt`, 2026-12-23) | — | — | extracted | met at tt; other corners not run (pending) |
+| own: powerup_handovers (EN tied high, VDD ramped over 5 µs) | ≥ 3 | 37 | 31 | 42 | extracted | met |
+| own: bias_flat_over_temperature (IB over −40…85 °C) | ≤ 2 % | 0.18 % | 0.08 % | 0.20 % | schematic | met |
+| own: modes_trim_runts / stops / settle (TRIM 0 → 63 → 0 → 32) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.157 µs | 0 / 0 / 0.264 µs | 0 / 0 / 0.196 µs | extracted | met |
+| own: modes_en_runts / stops / settle / resumed (EN low 5 ns and 200 ns) | 0 / 0 / ≤ 1.5 µs / ≥ 2 | 0 / 0 / 0.251 µs / 2 | 0 / 0 / 0.343 µs / 2 | 0 / 0 / 0.215 µs / 2 | extracted | met |
+| own: modes_range_runts / stops / settle (RANGE both ways in mid-ramp) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.115 µs | 0 / 0 / 0.139 µs | 0 / 0 / 0.093 µs | extracted | met |
+
+The modes rows come from `signoff sim signoff/fusee_clock.toml modes_trim modes_en
+modes_range -j 8` on the commit after dbb7304 (the three benches that replace the one modes
+bench, 2026-12-23); the clean-clone run above ran the earlier single bench at tt alone.
 
 The trim bench's code comes from a transistor search (the seven-window nearest-code search
 of `benches/search.py` on settled windows), not from the model, which is not built yet
@@ -93,15 +99,17 @@ The lines of the architecture's drift table at each corner, from bench rdac_tc (
 resistor's swing over −40…85 °C at the centre code and at the code end nearest the
 corner's code) and bench cmp_delay (the comparator on a current ramp into the real ramp,
 over the 3 × 3 grid), run with `signoff sim signoff/fusee_clock.toml BENCH --corner C` on
-2026-12-23. The comparator's trip offset is made to move against its delay (its trip is
+2026-12-23 at tt; the slow_cold and fast_hot columns of the comparator come from the
+crossings run below (ss with wcs R and C, ff with bcs R and C: the bench sweeps temperature
+and supply itself, so those runs are the corners' own). The comparator's trip offset is made to move against its delay (its trip is
 set about 27 mV under VGS1 at tt and falls with temperature), so the two lines cancel in
 the period and the drift row, not either line, is the judge.
 
 | line | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | resistor swing at code 32 / at the code end | 0.20 % / 0.47 % (63) | 0.30 % / 0.64 % (63) | 0.31 % / 0.46 % (0) |
-| comparator delay at 30 mV/ns: 27 °C, 1.2 V value; largest move over the grid | 1.55 ns; 0.14 ns (0.9 % of a 15.6 ns half-period) | not run (bench time-out, since shortened) | not run |
-| comparator static trip: move over the grid | −8.1 … +8.0 mV (1.9 % of V(RTOP)) | not run | not run |
+| comparator delay at 30 mV/ns: 27 °C, 1.2 V value; largest move over the grid | 1.55 ns; 0.14 ns (0.9 % of a 15.6 ns half-period) | 1.70 ns; 0.17 ns (1.1 %) | 1.44 ns; 0.10 ns (0.6 %) |
+| comparator static trip: move over the grid | −8.1 … +8.0 mV (1.9 % of V(RTOP)) | −8.4 … +8.8 mV | −7.8 … +7.7 mV |
 | measured drift (row) | 0.82 % (code 39) | 1.53 % (code 57) | not measured (same failure) |
 
 ### Current of each block at tt
@@ -122,9 +130,27 @@ mean over four settled periods, CLK into 50 fF.
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges beyond the locked corners (ff at 85 °C and 1.08 V, ss at 85 °C and 1.08 V, ss with
-bcs R and C, ff with wcs R and C). It was not run in this release, so there is no result
-to give here; it stands on `signoff/pending`.
+ranges beyond the locked corners, outside CI (`make -j2 crossings`, 2026-12-23, on the commit
+that sets the bench tolerances; logs in `build/crossings/`). Every bench ran through, and
+every row that these benches carry is met. Corners: ff, bcs R and C, 85 °C, 1.08 V (fast hot
+low); ss, wcs R and C, 85 °C, 1.08 V (slow hot low); ss, bcs R and C, −40 °C, 1.08 V (slow
+MOS, fast passives); ff, wcs R and C, 85 °C, 1.32 V (fast MOS, slow passives).
+
+| bench: figure | limit | fast hot low | slow hot low | slow MOS, fast passives | fast MOS, slow passives |
+|---|---|---|---|---|---|
+| bias_startup: settled after EN | ≤ 1.0 µs | 0.183 µs | 0.247 µs | 0.210 µs | 0.314 µs |
+| bias_startup: IB | — | 9.53 µA | 9.22 µA | 12.13 µA | 6.92 µA |
+| startup: enable to every period within 1 % | ≤ 1.5 µs | 0.185 µs | 0.225 µs | 0.226 µs | 0.281 µs |
+| span: codes to spare (code for 32 MHz) | ≥ 2 | 20 (19.8) | 6 (57.2) | 18 (17.8) | 5 (57.6) |
+| latch_handover: slowest hand-over | — | 0.148 ns | 0.243 ns | 0.250 ns | 0.101 ns |
+| rdac_tc: R swing over −40…85 °C at code 32 | — | 0.31 % | 0.30 % | 0.32 % | 0.30 % |
+| cmp_delay: td at 27 °C, 1.2 V; largest move over the grid | — | 1.44 ns; 0.10 ns | 1.70 ns; 0.17 ns | 1.41 ns; 0.14 ns | 1.75 ns; 0.13 ns |
+| cmp_delay: static trip move over the grid | — | −7.8 … +7.7 mV | −8.4 … +8.8 mV | −9.9 … +9.3 mV | −6.8 … +6.4 mV |
+| cmp_delay: slowest recovery | ≤ 2 ns (F1) | 0.71 ns | 1.20 ns | 1.20 ns | 0.71 ns |
+
+cmp_delay and rdac_tc sweep temperature (and cmp_delay the supply) themselves, so at these
+corners only the process and the passives differ from the locked ones: their runs at ss
+with wcs R and C and at ff with bcs R and C are those of slow_cold and fast_hot.
 
 ### Layout
 
@@ -139,11 +165,26 @@ PCells, DRC and LVS in `signoff run`).
 
 ### Bench times
 
-The clean-clone run quoted above (started 15:43) had trim, drift, startup and range done
-after 18 minutes on 8 cores, and its spec check of the oscillator's configuration took
-2083 s (35 minutes), over the 30 minutes of design review R8; it ended ERROR on that check
-(the drift window above), so that run is SIGNOFF FAIL. The earlier full
-run, before the windows were shortened, did not finish in 48 minutes (design failures, CI).
+The clean-clone run of commit dbb7304 took 21.7 minutes from `.ci/run` to its end on 8
+cores, 1197 s of it in the spec check of the oscillator's configuration; the three drawn
+cells' configurations took under a minute each. Each run of a bench, on one core, while
+the others shared the machine (from the run folders' times):
+
+| bench | runs | each |
+|---|---|---|
+| trim (search at each corner) | 3 | 60–66 s |
+| drift (search and the 3 × 3 grid) | 3 | 156–189 s |
+| startup | 3 | 120–136 s |
+| range (both codes, both ranges) | 3 + 60 samples | 43–84 s |
+| span | 3 + 60 samples | 16–38 s |
+| power | 1 | 66 s |
+| bias_loop / bias_startup / bias_tc | 3 each | 50 s / 10 s / 1 s |
+| powerup | 3 | 205–278 s |
+| modes (the single bench of that commit, tt only) | 1 | 390 s |
+
+The three modes benches that replace it run at every corner: 9 runs took 6.6 minutes with
+`-j 8` on their own. An earlier run, before the windows were shortened, did not finish in
+48 minutes (design failures, "CI: the whole run went far past 30 minutes").
 
 ## Sign-off
 
@@ -163,7 +204,8 @@ The project's own rows, besides the specification's:
 |---|---|---|---|
 | powerup_handovers | fusee_clock | at least 3 hand-overs after VDD ramps from 0 V over 5 µs with EN tied high | second review of the plan, case 1 |
 | bias_flat_over_temperature | fusee_clock | IB within 2 % of its 27 °C value over −40…85 °C at each corner | second review of the plan, case 2 |
-| modes_runts, modes_stops, modes_settle, modes_resumed | fusee_clock | EN low for 5 ns and 200 ns, RANGE both ways in mid-ramp, TRIM 0 → 63 → 0 while running: no half-period under 40 % of the 32 MHz one, no stop, both EN pulses resumed, every period within 1 % of its settled value by 1.5 µs (tt only, see below) | mode changes |
+| modes_trim_*, modes_en_*, modes_range_* (runts, stops, settle; resumed for EN) | fusee_clock | EN low for 5 ns and 200 ns, RANGE both ways in mid-ramp, TRIM 0 → 63 → 0 → 32 while running, one bench each: no half-period under 40 % of the 32 MHz one, no stop, both EN pulses resumed, every period within 1 % of its settled value by 1.5 µs | mode changes |
+| latch_reset_priority | fc_latch | SB and RB low together with EN high: RSTA high and RSTB low 2 ns later, (V(RSTA) − V(RSTB)) / VDD ≥ 0.9 | second review of the plan, case 1, on the drawn latch |
 | cmp_delay, cmp_recovery | fc_cmp | the drawn comparator's delay on a current ramp into the latch's input, and its recovery after reset within 2 ns | the drawn comparator against its schematic |
 | latch_handover_ns | fc_latch | the drawn latch's hand-over within 0.25 ns | the drawn latch |
 | ramp_ratio | fc_ramp | the drawn ramp's 8 MHz charge-time ratio within 2 % of its value at each corner | the bank's count of units |
@@ -172,7 +214,7 @@ Planted faults (`tests/faults/`, applied by `signoff` to a copy of the project):
 
 | patch | what a designer got wrong | caught by |
 |---|---|---|
-| latch_no_reset_priority.patch | Q's pull-up and preset gated by ENB instead of X, in the schematic and the layout alike | row powerup_handovers |
+| latch_no_reset_priority.patch | Q's pull-up and preset gated by ENB instead of X, in the schematic and the layout alike | row latch_reset_priority of fc_latch (0.00 VDD at each corner against 0.9). Against powerup_handovers it is not caught (37 / 31 / 42 hand-overs with the patch): that entry runs only with `--release` and stands on `signoff/pending` as fault-powerup |
 | ramp_bank_unit_off.patch | one cmim unit of the bank left off the array in the layout script | LVS of fc_ramp |
 
 ## Commands

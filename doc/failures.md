@@ -306,6 +306,28 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   The range and span benches now print window_incomplete instead of a figure when a window
   has fewer than two rising edges of CLK, so such a window leaves the row without a value.
 
+## Modes benches: a time step too small at slow_cold and fast_hot
+
+- **Seen:** the mode changes split into three benches (TRIM, EN, RANGE) and run at every
+  corner with reltol 1e-3 and 250 ps steps, as the single modes bench had run at tt: the
+  TRIM deck stopped at slow_cold (0.56 µs), and all three at fast_hot (TRIM 0.18 µs, EN 0.03
+  or 0.63 µs, RANGE 2.13 µs), each with "Timestep too small", most naming node xo.rtop. With
+  reltol 1e-4 and 250 ps the TRIM deck still stopped at fast_hot, at 0.779 µs.
+- **Cause:** not found. Each of the three stops that were traced (powerup, EN and TRIM at fast_hot) came as a
+  comparator fired. The TRIM deck at fast_hot
+  stopped at the same instant (0.778 µs) with the trapezoidal rule and with Gear, so the
+  integration method is not the cause; it stopped later with xmu = 0.4 or 0.3 and with RN as
+  an ideal resistor, and did not stop by 1.2 µs with the schematic comparator or the
+  schematic latch in place of the extracted ones. The EN deck at fast_hot (reltol 1e-3) also
+  stopped with RZ ideal and with the cmim's 55 mΩ series resistor removed from a copy of the
+  kit's model, and ran on to 60 ns (the length tried) with RN and RZ both ideal. RTOP is the
+  first node of the netlist, and ngspice's convergence test stops at the first node that
+  fails it and names that one, so the name need not locate the cause.
+- **Fix:** the modes benches take the window benches' options and step (reltol 1e-4, vntol
+  10 µV, abstol 100 pA, rshunt, gmin, 200 ps): all nine runs went through (signoff sim
+  modes_trim modes_en modes_range -j 8). The cause stays open: a deck that meets this again
+  has no stand-in.
+
 ## The latch fault is not caught at power-up
 
 - **Seen:** with the latch's reset priority removed (tests/faults/latch_no_reset_priority.patch,
