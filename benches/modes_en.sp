@@ -5,6 +5,7 @@ fusee-clock modes bench, EN: EN low for 5 ns and for 200 ns while the oscillator
 * stop otherwise. benches/modes_post.py reads CLK, EN, RANGE and the code from
 * modes_pins.dat and prints the runts, stops, resumed pulses and the settling after each.
 .csparam vsup = {vdd}
+.csparam tstop = 3.0125u
 .param t_en5=0.6u t_en200=1.605u
 .include benches/modes_common.spice
 
@@ -20,15 +21,4 @@ Vt2 t2n 0 {vdd}
 Vt1 t1n 0 {vdd}
 Vt0 t0n 0 {vdd}
 
-.control
-* The window benches' tolerances (design failures, "a time step too small at RTOP"): with
-* reltol 1e-3 these decks stopped with a time step too small at RTOP at slow_cold and fast_hot
-* as a comparator fired. The 200 ps step is theirs too.
-option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
-save v(clk) v(en) v(rng) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 200p 3.0125u
-let vh = vsup / 2
-let code = 32*(v(t5) gt vh) + 16*(v(t4) gt vh) + 8*(v(t3) gt vh) + 4*(v(t2) gt vh) + 2*(v(t1) gt vh) + (v(t0) gt vh)
-wrdata modes_pins.dat v(clk) v(en) v(rng) code
-.endc
 .end

@@ -7,6 +7,7 @@ fusee-clock modes bench, RANGE: 32 -> 8 MHz and back, each in mid-ramp, while th
 * RANGE and the code from modes_pins.dat and prints the runts, stops, the settling after
 * each edge and the phase of each edge in its half-period.
 .csparam vsup = {vdd}
+.csparam tstop = 2.85u
 .param t_low=0.6u t_high=1.8u
 .include benches/modes_common.spice
 
@@ -40,15 +41,4 @@ Vt2 t2n 0 {vdd}
 Vt1 t1n 0 {vdd}
 Vt0 t0n 0 {vdd}
 
-.control
-* The window benches' tolerances (design failures, "a time step too small at RTOP"): with
-* reltol 1e-3 these decks stopped with a time step too small at RTOP at slow_cold and fast_hot
-* as a comparator fired. The 200 ps step is theirs too.
-option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
-save v(clk) v(en) v(rng) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 200p 2.85u
-let vh = vsup / 2
-let code = 32*(v(t5) gt vh) + 16*(v(t4) gt vh) + 8*(v(t3) gt vh) + 4*(v(t2) gt vh) + 2*(v(t1) gt vh) + (v(t0) gt vh)
-wrdata modes_pins.dat v(clk) v(en) v(rng) code
-.endc
 .end

@@ -41,12 +41,12 @@ the leaf file that LVS reads stays free of them.
 
 The specification's rows come from one `.ci/run` on a clean clone with an empty HOME
 (2026-12-23, commit dbb7304, the first with the benches' raised absolute tolerances: design
-failures, "a time step too small at RTOP"; `make test`, `signoff run` of each
-configuration, 21.7 minutes on 8 cores). The view column says where each figure comes from: "extracted" means that fc_cmp, fc_latch and fc_ramp are simulated
-from their drawn and extracted layouts, and fc_rdac, fc_bias and fc_rdly from their
-schematics with estimated wire loads. Mismatch rows take 20 samples at each corner.
-Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss, wcs R and C, 1.08 V, −40 °C), fast_hot (ff,
-bcs R and C, 1.32 V, 85 °C).
+failures, "a time step too small at RTOP"; `make test`, `signoff run` of each configuration,
+21.7 minutes on 8 cores). The view column says where each figure comes from: "extracted"
+means that fc_cmp, fc_latch and fc_ramp are simulated from their drawn and extracted
+layouts, and fc_rdac, fc_bias and fc_rdly from their schematics with estimated wire loads.
+Mismatch rows take 20 samples at each corner. Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss,
+wcs R and C, 1.08 V, −40 °C), fast_hot (ff, bcs R and C, 1.32 V, 85 °C).
 
 **This release is not signed off.** The oscillator's configuration ends SIGNOFF OPEN: every
 transistor row below is met at every corner and over mismatch, and what fails is on
