@@ -74,7 +74,7 @@ recorded in the README's results.
      - Windows start settled (.ic) and measure one period, codes and ranges are stepped in one
        run, and only startup, powerup and modes run from enable or from a change.
      - The time of each bench and of the whole CI run, in the README's results.
-     - Met: the clean-clone run of commit dbb7304 took 21.7 minutes on 8 cores (README, bench times).
+     - Met: the clean-clone run of commit 08969fa took 20.5 minutes on 8 cores (README, bench times).
    * - R9 the drift route did not address the static trip point
      - high
      - With IB already flat, td moved 0.39 to 0.42 ns and the static trip 10 to 15 mV over the

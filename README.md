@@ -39,10 +39,11 @@ the leaf file that LVS reads stays free of them.
 
 ## Results
 
-The specification's rows come from one `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, commit dbb7304, the first with the benches' raised absolute tolerances: design
-failures, "a time step too small at RTOP"; `make test`, `signoff run` of each configuration,
-21.7 minutes on 8 cores). The view column says where each figure comes from: "extracted"
+All figures of the table come from one `.ci/run` on a clean clone with an empty HOME
+(2026-12-23, commit 08969fa; `make test`, `signoff run` of each configuration, 20.5 minutes
+on 8 cores). The rows they share gave the same figures in the runs of 4b64b04 and of
+dbb7304, the first with the benches' raised absolute tolerances (design failures, "a time
+step too small at RTOP"). The view column says where each figure comes from: "extracted"
 means that fc_cmp, fc_latch and fc_ramp are simulated from their drawn and extracted
 layouts, and fc_rdac, fc_bias and fc_rdly from their schematics with estimated wire loads.
 Mismatch rows take 20 samples at each corner. Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss,
@@ -76,9 +77,7 @@ oscillator's power-up row, a listed miss (below), and fc_rdly is not drawn.
 | own: modes_en_runts / stops / settle / resumed (EN low 5 ns and 200 ns) | 0 / 0 / ≤ 1.5 µs / ≥ 2 | 0 / 0 / 0.251 µs / 2 | 0 / 0 / 0.343 µs / 2 | 0 / 0 / 0.215 µs / 2 | extracted | met |
 | own: modes_range_runts / stops / settle (RANGE both ways in mid-ramp) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.115 µs | 0 / 0 / 0.139 µs | 0 / 0 / 0.093 µs | extracted | met |
 
-The modes rows come from `signoff sim signoff/fusee_clock.toml modes_trim modes_en
-modes_range -j 8` on the commit after dbb7304 (the three benches that replace the one modes
-bench, 2026-12-23); the clean-clone run above ran the earlier single bench at tt alone.
+The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner.
 
 The trim bench's code comes from a transistor search (the seven-window nearest-code search
 of `benches/search.py` on settled windows), not from the model, which is not built yet
@@ -165,26 +164,26 @@ PCells, DRC and LVS in `signoff run`).
 
 ### Bench times
 
-The clean-clone run of commit dbb7304 took 21.7 minutes from `.ci/run` to its end on 8
-cores, 1197 s of it in the spec check of the oscillator's configuration; the three drawn
+The clean-clone run of commit 08969fa took 20.5 minutes from `.ci/run` to its end on 8
+cores, 1123 s of it in the spec check of the oscillator's configuration; the three drawn
 cells' configurations took under a minute each. Each run of a bench, on one core, while
 the others shared the machine (from the run folders' times):
 
 | bench | runs | each |
 |---|---|---|
-| trim (search at each corner) | 3 | 60–66 s |
-| drift (search and the 3 × 3 grid) | 3 | 156–189 s |
-| startup | 3 | 120–136 s |
-| range (both codes, both ranges) | 3 + 60 samples | 43–84 s |
-| span | 3 + 60 samples | 16–38 s |
-| power | 1 | 66 s |
-| bias_loop / bias_startup / bias_tc | 3 each | 50 s / 10 s / 1 s |
-| powerup | 3 | 205–278 s |
-| modes (the single bench of that commit, tt only) | 1 | 390 s |
+| trim (search at each corner) | 3 | 61–67 s |
+| drift (search and the 3 × 3 grid) | 3 | 168–192 s |
+| startup | 3 | 118–163 s |
+| range (both codes, both ranges) | 3 + 60 samples | 42–76 s |
+| span | 3 + 60 samples | 13–25 s |
+| power | 1 | 58 s |
+| bias_loop / bias_startup / bias_tc | 3 each | 36–43 s / 8–10 s / under 1 s |
+| powerup | 3 | 193–250 s |
+| modes_trim / modes_en / modes_range | 3 each | 174–199 s / 155–167 s / 180–201 s |
 
-The three modes benches that replace it run at every corner: 9 runs took 6.6 minutes with
-`-j 8` on their own. An earlier run, before the windows were shortened, did not finish in
-48 minutes (design failures, "CI: the whole run went far past 30 minutes").
+signoff starts the runs in the order of the rows, so powerup's row stands before the modes
+rows. An earlier run, before the windows were shortened, did not finish in 48 minutes
+(design failures, "CI: the whole run went far past 30 minutes").
 
 ## Sign-off
 
