@@ -77,7 +77,11 @@ oscillator's power-up row, a listed miss (below), and fc_rdly is not drawn.
 | own: modes_en_runts / stops / settle / resumed (EN low 5 ns and 200 ns) | 0 / 0 / ≤ 1.5 µs / ≥ 2 | 0 / 0 / 0.251 µs / 2 | 0 / 0 / 0.343 µs / 2 | 0 / 0 / 0.215 µs / 2 | extracted | met |
 | own: modes_range_runts / stops / settle (RANGE both ways in mid-ramp) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.115 µs | 0 / 0 / 0.139 µs | 0 / 0 / 0.093 µs | extracted | met |
 
-The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner.
+The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner. The
+margin aimed for when the corners were closed (drift at most 1.5 %, ratio within ±1.5 %) is
+not reached everywhere: drift is 1.51 % at slow_cold and 1.69 % at fast_hot, and the lowest
+slow_cold mismatch sample of the 8 MHz ratio is −1.57 %; all three meet the specification's
+limits.
 
 The trim bench's code comes from a transistor search (the seven-window nearest-code search
 of `benches/search.py` on settled windows), not from the model, which is not built yet
