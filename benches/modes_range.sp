@@ -3,9 +3,9 @@ fusee-clock modes bench, RANGE: 32 -> 8 MHz and back, each in mid-ramp, while th
 * moves RANGE to the 8 MHz range after the first CLK edge past 0.6 us and back after the
 * first past 1.8 us, each in mid-ramp. The 8 MHz segment has 1.2 us and the last, 32 MHz
 * segment 1.0 us, for the settling and a settled tail of five periods; the last segment
-* gives the runt reference. benches/modes_post.py reads CLK, EN,
-* RANGE and the code from modes_pins.dat and prints the runts, stops, the settling after
-* each edge and the phase of each edge in its half-period.
+* gives the runt reference. benches/modes_post.py reads CLK, EN, RANGE and the code from
+* modes_pins.dat and prints the runts, stops, the settling after each edge and the phase of
+* each edge in its half-period.
 .csparam vsup = {vdd}
 .csparam tstop = 2.85u
 .param t_low=0.6u t_high=1.8u

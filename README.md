@@ -77,11 +77,11 @@ oscillator's power-up row, a listed miss (below), and fc_rdly is not drawn.
 | own: modes_en_runts / stops / settle / resumed (EN low 5 ns and 200 ns) | 0 / 0 / ≤ 1.5 µs / ≥ 2 | 0 / 0 / 0.251 µs / 2 | 0 / 0 / 0.343 µs / 2 | 0 / 0 / 0.215 µs / 2 | extracted | met |
 | own: modes_range_runts / stops / settle (RANGE both ways in mid-ramp) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.115 µs | 0 / 0 / 0.139 µs | 0 / 0 / 0.093 µs | extracted | met |
 
-The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner. The
-margin aimed for when the corners were closed (drift at most 1.5 %, ratio within ±1.5 %) is
-not reached everywhere: drift is 1.51 % at slow_cold and 1.69 % at fast_hot, and the lowest
-slow_cold mismatch sample of the 8 MHz ratio is −1.57 %; all three meet the specification's
-limits.
+The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner.
+The margin aimed for when the corners were closed (drift at most 1.5 %, ratio within ±1.5 %)
+is not reached everywhere: drift is 1.51 % at slow_cold and 1.69 % at fast_hot, and the
+lowest slow_cold mismatch sample of the 8 MHz ratio is −1.57 %; all three meet the
+specification's limits.
 
 The trim bench's code comes from a transistor search (the seven-window nearest-code search
 of `benches/search.py` on settled windows), not from the model, which is not built yet
@@ -133,11 +133,12 @@ mean over four settled periods, CLK into 50 fF.
 ### Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges beyond the locked corners, outside CI (`make -j2 crossings`, 2026-12-23, on the commit
-that sets the bench tolerances; logs in `build/crossings/`). Every bench ran through, and
-every row that these benches carry is met. Corners: ff, bcs R and C, 85 °C, 1.08 V (fast hot
-low); ss, wcs R and C, 85 °C, 1.08 V (slow hot low); ss, bcs R and C, −40 °C, 1.08 V (slow
-MOS, fast passives); ff, wcs R and C, 85 °C, 1.32 V (fast MOS, slow passives).
+ranges beyond the locked corners, outside CI (`make -j2 crossings`, 2026-12-23, on the
+benches of commit 8bd403f, which sets the bench tolerances; logs in `build/crossings/`).
+Every bench ran through, and every row that these benches carry is met. Corners: ff, bcs R
+and C, 85 °C, 1.08 V (fast hot low); ss, wcs R and C, 85 °C, 1.08 V (slow hot low); ss, bcs
+R and C, −40 °C, 1.08 V (slow MOS, fast passives); ff, wcs R and C, 85 °C, 1.32 V (fast MOS,
+slow passives).
 
 | bench: figure | limit | fast hot low | slow hot low | slow MOS, fast passives | fast MOS, slow passives |
 |---|---|---|---|---|---|

@@ -303,8 +303,10 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   10 µV is 0.3 ps of a ramp's 30 mV/ns and 100 pA is 10⁻⁵ of the weakest branch's 10 µA. The
   range bench at slow_cold then ran all 20 samples (ratio −1.57 … +0.65 %, nominal −1.149 %
   at code 63 against −1.214 % before, signoff sim range --corner slow_cold --samples 20).
-  The range and span benches now print window_incomplete instead of a figure when a window
-  has fewer than two rising edges of CLK, so such a window leaves the row without a value.
+  signoff had voided those two runs on ngspice's error already; the range and span benches
+  now also print window_incomplete instead of a figure when a window has fewer than two
+  rising edges of CLK, as window.py does, so a window that ends that way without an error
+  leaves the row without a value too.
 
 ## Modes benches: a time step too small at slow_cold and fast_hot
 
