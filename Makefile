@@ -14,16 +14,14 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
-.PHONY: setup run test signoff unit pending bench plots wire layout layout-png crossings FORCE
+.PHONY: setup run test signoff unit pending bench plots datasheet logic flow wire layout layout-png crossings FORCE
 
 setup:
 	bash .ci/setup.sh
 
 run: wire layout
-	@# signoff sim exits 1 here because row model_accuracy has no value yet (no model: see
-	@# signoff/pending); the bench's own figures must be there, or the job fails.
-	-signoff sim $(CONFIG) trim --corner tt --out $(RUN)/trim
-	grep -E '^(code|freq_mhz|freq_error_pct|power_uw) = ' $(RUN)/trim/spec/trim/tt/command.log
+	signoff sim $(CONFIG) trim --corner tt --out $(RUN)/trim
+	grep -E '^(code|model_freq_mhz|freq_mhz|freq_error_pct|model_error_pct|power_uw) = ' $(RUN)/trim/spec/trim/tt/command.log
 	signoff sim $(CONFIG) startup --corner tt --out $(RUN)/startup
 	grep -E '^(handovers|settle_us|settled_freq_mhz) = ' $(RUN)/startup/spec/startup/tt/post.log
 	mkdir -p build/plots
@@ -82,6 +80,22 @@ build/crossings/%.log: FORCE $(WIRE) $(GDS)
 
 FORCE:
 
-# the committed PNGs of the datasheet (doc/), from runs at tt
+# the committed PNGs of the datasheet (doc/): the curves from the last signoff run of the
+# oscillator (make signoff or make test) and from the model of both ranges at each corner,
+# and the start-up waveform at tt from that run
+datasheet: wire layout
+	for c in tt slow_cold fast_hot; do \
+		signoff sim $(CONFIG) model_ranges --corner $$c --out build/datasheet/$$c || exit 1; done
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/fusee_clock/spec --ranges build/datasheet --out doc
+	$(PYTHON) scripts/plot_waveform.py build/signoff/fusee_clock/spec/startup/tt doc/waveform_tt.png
+
 plots: run
 	cp build/plots/waveform_tt.png doc/waveform_tt.png
+
+# the trim-search RTL's own bench while designing (Icarus cases, reset test, Verilator lint)
+logic:
+	$(PYTHON) benches/logic.py
+
+# the trim-search block through the kit's ORFS on 2 cores, about 5 minutes (in build/flow/)
+flow:
+	$(PYTHON) benches/flow.py

@@ -35,7 +35,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def window(code, vdd, temp, rng=0, periods=1, tstop_ns=None, tstep_ps=200, name="window", folder=None):
+def window(code, vdd, temp, rng=0, periods=1, tstop_ns=None, tstep_ps=50, name="window", folder=None):
     """Simulates the oscillator at one trim code, supply (V), temperature (C) and range.
 
     Returns a dict: period_ns (mean of the measured periods), freq_mhz, idd_ua (mean

@@ -1,18 +1,34 @@
-"""The seven-window nearest-code search (benches/search.py) on made-up frequency curves.
-
-The cases are those the review asks of the search (design review R4): a target above f(63),
-below f(0), half an LSB between two codes, exactly on a code; and at most seven windows.
-"""
+import math
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from search import nearest_code  # noqa: E402
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.oscillator import Oscillator  # noqa: E402
+from model.search import nearest_code  # noqa: E402
 
 
-def curve(f0=24.0, step=0.25):
-    """f(code) = f0 + step * code, a monotonic trim curve in MHz."""
+def linear(f0=24.0, step=0.25):
     return lambda code: f0 + step * code
+
+
+def counts(steps):
+    """A count curve from its 63 steps: count(0) = 1000."""
+    values = [1000]
+    for step in steps:
+        values.append(values[-1] + step)
+    return lambda code: values[code]
+
+
+def carry(step=10, jump=25):
+    """Equal steps except a large one at the 31 -> 32 carry."""
+    return counts([jump if code == 31 else step for code in range(63)])
+
+
+def ends(first=20, last=20, step=10):
+    """Equal steps except at the code ends (0 -> 1 and 62 -> 63)."""
+    return counts([first] + [step] * 61 + [last])
 
 
 def run(f, target):
@@ -22,56 +38,171 @@ def run(f, target):
         calls.append(code)
         return f(code)
 
-    code, freq, error, seen = nearest_code(measure, target)
-    return code, freq, error, calls
+    code, value, error, seen = nearest_code(measure, target)
+    assert value == f(code) and list(seen) == calls
+    return code, error, calls
 
 
-def test_exact_code():
-    code, freq, error, calls = run(curve(), 24.0 + 0.25 * 37)
-    assert code == 37 and not error and len(calls) <= 7
+def nearest(f, target):
+    return min(range(64), key=lambda code: (abs(f(code) - target), code))
+
+
+def bracket_lsb(f, target):
+    """The step between the codes either side of the target, 0 -> 1 or 62 -> 63 past the ends."""
+    lower = max([code for code in range(64) if f(code) <= target], default=0)
+    return f(63) - f(62) if lower == 63 else f(lower + 1) - f(lower)
+
+
+# NEAREST CODE
+def test_every_code_exactly():
+    f = linear()
+    for code in range(64):
+        assert run(f, f(code))[:2] == (code, False)
 
 
 def test_nearest_not_below():
-    # 0.7 LSB above code 20: the search's bits end on 20 (f(20) <= target < f(21)); the
-    # nearer code is 21
-    code, _, error, calls = run(curve(), 24.0 + 0.25 * 20.7)
-    assert code == 21 and not error and len(calls) <= 7
-
-
-def test_seventh_window_only_at_code_0():
-    # code + 1 is always one of the six trials (the lowest cleared bit of the code was tried
-    # and dropped), so the seventh window falls on code 0 alone: 0.7 LSB above f(0)
-    code, _, error, calls = run(curve(), 24.0 + 0.25 * 0.7)
-    assert code == 1 and not error and len(calls) == 7 and calls[-1] == 0
-    for k in range(1, 63):
-        assert len(run(curve(), 24.0 + 0.25 * (k + 0.3))[3]) == 6
+    # 0.7 LSB above code 20: the six windows end on 20, and 21 is nearer
+    assert run(linear(), 24.0 + 0.25 * 20.7)[:2] == (21, False)
 
 
 def test_just_below_half():
-    code, _, error, _ = run(curve(), 24.0 + 0.25 * 20.4)
-    assert code == 20 and not error
+    assert run(linear(), 24.0 + 0.25 * 20.4)[:2] == (20, False)
 
 
-def test_target_above_code_63():
-    code, _, error, calls = run(curve(), 24.0 + 0.25 * 63 + 1.0)
-    assert code == 63 and error and len(calls) <= 7
+def test_tie_to_the_lower_code():
+    f = counts([10] * 63)
+    assert run(f, 1205)[:2] == (20, False)
+    assert run(f, 1005)[:2] == (0, False)
+    assert run(f, 1615)[:2] == (61, False)
+    assert run(f, 1625)[:2] == (62, False)
 
 
-def test_target_below_code_0():
-    code, _, error, calls = run(curve(), 24.0 - 1.0)
-    assert code == 0 and error and 0 in calls and len(calls) == 7
+def test_one_count_from_the_tie_both_ways():
+    f = counts([10] * 63)
+    assert run(f, 1204)[0] == 20
+    assert run(f, 1206)[0] == 21
+    assert run(f, 1004)[0] == 0
+    assert run(f, 1006)[0] == 1
 
 
-def test_target_half_lsb_below_code_0_is_code_0():
-    code, _, error, _ = run(curve(), 24.0 - 0.1)
-    assert code == 0 and not error
+def test_unequal_steps_at_the_carry():
+    f = carry()
+    # f(31) = 1310, f(32) = 1335
+    assert run(f, 1322)[:2] == (31, False)
+    assert run(f, 1323)[:2] == (32, False)
+    assert run(f, 1310 + 25)[:2] == (32, False)
 
 
-def test_every_target_gives_nearest_code():
-    f = curve()
-    for k in range(0, 630):
+# WINDOWS
+def test_at_most_seven_windows_and_seven_only_at_code_0():
+    f = linear()
+    for k in range(-40, 670):
         target = 24.0 + 0.025 * k
-        code, freq, error, calls = run(f, target)
-        best = min(range(64), key=lambda c: abs(f(c) - target))
-        assert abs(freq - target) <= abs(f(best) - target) + 1e-12
+        code, _, calls = run(f, target)
+        kept_none = f(1) > target
+        assert len(calls) == (7 if kept_none else 6)
+        assert len(set(calls)) == len(calls)
+        if kept_none:
+            assert calls[-1] == 0
+
+
+def test_six_windows_msb_first():
+    _, _, calls = run(linear(), 24.0 + 0.25 * 39.2)
+    assert calls == [32, 48, 40, 36, 38, 39]
+
+
+# CODE 63
+def test_target_above_code_63():
+    code, error, _ = run(linear(), 24.0 + 0.25 * 63 + 1.0)
+    assert (code, error) == (63, True)
+
+
+def test_code_63_lsb_is_the_last_step():
+    # the 62 -> 63 step is 30 counts, the others 10: f(63) = 1650
+    f = ends(first=10, last=30)
+    assert run(f, 1650 + 29)[:2] == (63, False)
+    assert run(f, 1650 + 30)[:2] == (63, False)
+    assert run(f, 1650 + 31)[:2] == (63, True)
+    # the other order: a last step smaller than the others, f(63) = 1625
+    f = ends(first=10, last=5)
+    assert run(f, 1625 + 5)[:2] == (63, False)
+    assert run(f, 1625 + 6)[:2] == (63, True)
+
+
+# CODE 0
+def test_target_below_code_0():
+    code, error, calls = run(linear(), 24.0 - 1.0)
+    assert (code, error) == (0, True) and calls[-1] == 0 and len(calls) == 7
+
+
+def test_half_an_lsb_below_code_0():
+    assert run(linear(), 24.0 - 0.1)[:2] == (0, False)
+
+
+def test_code_0_lsb_is_the_first_step():
+    f = ends(first=30, last=10)
+    assert run(f, 1000 - 30)[:2] == (0, False)
+    assert run(f, 1000 - 31)[:2] == (0, True)
+    f = ends(first=5, last=10)
+    assert run(f, 1000 - 5)[:2] == (0, False)
+    assert run(f, 1000 - 6)[:2] == (0, True)
+
+
+# SWEEPS
+@pytest.mark.parametrize("curve", [counts([10] * 63), carry(), carry(step=10, jump=3),
+                                   ends(first=25, last=4)])
+def test_every_target_of_a_sweep(curve):
+    for target in range(curve(0) - 40, curve(63) + 60):
+        code, error, calls = run(curve, target)
+        best = nearest(curve, target)
+        assert code == best, target
+        assert error == (abs(curve(best) - target) > bracket_lsb(curve, target)), target
         assert len(calls) <= 7
+
+
+def test_frequency_of_the_model():
+    osc = Oscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
+    code, freq, error, seen = nearest_code(osc.frequency, 32e6)
+    assert code == 39 and not error and freq == osc.frequency(39)
+    assert abs(freq / 32e6 - 1) < 0.004
+
+
+# GARBLED INPUT
+@pytest.mark.parametrize("bits", [5, 7, 0])
+def test_wrong_bit_count(bits):
+    calls = []
+    with pytest.raises(ValueError):
+        nearest_code(lambda code: calls.append(code) or 1.0, 1.0, bits=bits)
+    assert calls == []
+
+
+@pytest.mark.parametrize("bad", [None, "2048", math.nan, True, [2048]])
+def test_measure_not_a_number(bad):
+    with pytest.raises(ValueError):
+        nearest_code(lambda code: bad if code == 16 else 1000 + 10 * code, 1100)
+
+
+@pytest.mark.parametrize("target", [None, math.nan, "32e6"])
+def test_target_not_a_number(target):
+    with pytest.raises(ValueError):
+        nearest_code(linear(), target)
+
+
+def test_falling_curve():
+    with pytest.raises(ValueError):
+        nearest_code(lambda code: 2000 - code, 1990)
+
+
+def test_curve_falling_at_one_code():
+    # code 40 reads below code 32, both kept
+    f = counts([10] * 63)
+    with pytest.raises(ValueError):
+        nearest_code(lambda code: f(code) - 100 if code == 40 else f(code), 1395)
+
+
+def test_code_outside_the_trim_raises_in_the_model():
+    osc = Oscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
+    with pytest.raises(ValueError):
+        nearest_code(osc.frequency, 32e6, bits=7)
+    with pytest.raises(ValueError):
+        osc.frequency(64)

@@ -1,0 +1,177 @@
+"""Writes tests/cases/logic_cases.toml for benches/logic.py, from any folder."""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", ".."))
+from model.oscillator import Oscillator  # noqa: E402
+
+F_REF = 4e6
+WINDOW = 256
+TARGET = round(32e6 * WINDOW / F_REF)
+SWEEP = 40
+
+
+def binary(unit, top=None):
+    segments = [float(unit * 2 ** bit) for bit in range(6)]
+    if top is not None:
+        segments[5] = round(top, 6)
+    return tuple(segments)
+
+
+# PARAMETER SETS SHAPED LIKE THE CORNERS
+SHAPED = {
+    "tt": Oscillator(36.7e3, binary(410), 297e-15, 1.8e-9),
+    "slow_cold": Oscillator(40.4e3, binary(451), 319e-15, 2.0e-9),
+    "fast_hot": Oscillator(33.0e3, binary(369), 285e-15, 1.6e-9),
+    "carry": Oscillator(36.7e3, binary(410, 1.025 * 32 * 410), 297e-15, 1.8e-9),
+}
+
+
+def counts(oscillator, window=WINDOW):
+    return [oscillator.frequency(code) * window / F_REF for code in range(64)]
+
+
+def whole_counts(code, lower, upper):
+    """The tt shape with C_eff and td solved so that code and code + 1 give whole counts."""
+    shape = SHAPED["tt"]
+    half = [WINDOW / F_REF / (2 * n) for n in (lower, upper)]
+    r = [shape.resistance(c) for c in (code, code + 1)]
+    c_eff = (half[0] - half[1]) / (r[0] - r[1])
+    return Oscillator(shape.r_all_on, shape.segments, c_eff, half[0] - r[0] * c_eff)
+
+
+# PARAMETER SETS WITH WHOLE COUNTS AT TWO CODES
+WHOLE = {
+    "whole_39": (39, 2040, 2056),
+    "whole_62": (62, 2496, 2520),
+    "whole_0": (0, 1570, 1580),
+}
+SETS = dict(SHAPED)
+SETS.update({name: whole_counts(*pair) for name, pair in WHOLE.items()})
+
+# A CLOCK SLOWER THAN THE REFERENCE (0.74 TO 1.2 MHZ)
+# Each osc_clk edge then takes several reference cycles, so a count read before the
+# handshake has finished, or a gate of one reference cycle, shows.
+SLOW_WINDOW = 4096
+SETS["slow_clock"] = Oscillator(36.7e3, binary(410), 10e-12, 50e-9)
+
+cases = []
+
+
+def case(name, set_name, target, **fields):
+    cases.append(dict(name=name, set=set_name, target=int(target), **fields))
+
+
+def nearest(x, target):
+    return min(range(64), key=lambda c: (abs(x[c] - target), c))
+
+
+def around(name, set_name, x, code):
+    """Targets a fifth of an LSB (at least 3 counts) either side of the half between two codes."""
+    half = (x[code] + x[code + 1]) / 2
+    offset = max(3, 0.2 * (x[code + 1] - x[code]))
+    case(f"{name}_half_low_{code}", set_name, round(half - offset), expect_code=code,
+         expect_error=0)
+    case(f"{name}_half_high_{code}", set_name, round(half + offset), expect_code=code + 1,
+         expect_error=0)
+
+
+# BEYOND THE SPAN, HALF AN LSB, EXACT CODES
+for name in SHAPED:
+    x = counts(SETS[name])
+    trimmed = nearest(x, TARGET)
+    case(f"{name}_nominal", name, TARGET, expect_code=trimmed, expect_error=0)
+    case(f"{name}_above_63", name, round(x[63] + 3 * (x[63] - x[62])), expect_code=63,
+         expect_error=1)
+    case(f"{name}_above_63_within", name, round(x[63] + 0.5 * (x[63] - x[62])), expect_code=63,
+         expect_error=0)
+    case(f"{name}_below_0", name, round(x[0] - 3 * (x[1] - x[0])), expect_code=0, expect_error=1)
+    case(f"{name}_below_0_within", name, round(x[0] - 0.5 * (x[1] - x[0])), expect_code=0,
+         expect_error=0)
+    around(name, name, x, trimmed)
+    if name == "carry":
+        around(name, name, x, 31)
+    for code in sorted({0, 31, 32, trimmed, 63}):
+        if code == trimmed and round(x[code]) == TARGET:
+            continue
+        case(f"{name}_exact_{code}", name, round(x[code]), expect_code=code, expect_error=0)
+
+# WHOLE COUNTS: TIES, THE STRICT LSB RULE
+case("whole_39_tie", "whole_39", 2048, expect_code=39, expect_error=0)
+case("whole_39_above_tie", "whole_39", 2049, expect_code=40, expect_error=0)
+case("whole_39_below_tie", "whole_39", 2047, expect_code=39, expect_error=0)
+case("whole_62_one_lsb_above_63", "whole_62", 2544, expect_code=63, expect_error=0)
+case("whole_62_past_one_lsb_above_63", "whole_62", 2545, expect_code=63, expect_error=1)
+case("whole_62_exact_63", "whole_62", 2520, expect_code=63, expect_error=0)
+case("whole_0_tie", "whole_0", 1575, expect_code=0, expect_error=0)
+case("whole_0_above_tie", "whole_0", 1576, expect_code=1, expect_error=0)
+case("whole_0_one_lsb_below_0", "whole_0", 1560, expect_code=0, expect_error=0)
+case("whole_0_past_one_lsb_below_0", "whole_0", 1559, expect_code=0, expect_error=1)
+
+# SLOW CLOCK
+x = counts(SETS["slow_clock"], SLOW_WINDOW)
+slow = nearest(x, 1000)
+case("slow_clock_nominal", "slow_clock", 1000, window=SLOW_WINDOW, expect_code=slow,
+     expect_error=0)
+case(f"slow_clock_half_low_{slow}", "slow_clock", round((x[slow] + x[slow + 1]) / 2 - 3),
+     window=SLOW_WINDOW, expect_code=slow, expect_error=0)
+case(f"slow_clock_half_high_{slow}", "slow_clock", round((x[slow] + x[slow + 1]) / 2 + 3),
+     window=SLOW_WINDOW, expect_code=slow + 1, expect_error=0)
+case("slow_clock_below_0", "slow_clock", round(x[0] - 3 * (x[1] - x[0])), window=SLOW_WINDOW,
+     expect_code=0, expect_error=1)
+case("slow_clock_above_63", "slow_clock", round(x[63] + 3 * (x[63] - x[62])),
+     window=SLOW_WINDOW, expect_code=63, expect_error=1)
+case("slow_clock_restart_at_17", "slow_clock", 1000, window=SLOW_WINDOW, event="restart", at=17,
+     target2=1100)
+case("slow_clock_stop_mid_window", "slow_clock", 1000, window=SLOW_WINDOW, event="stop", at=10000,
+     level=0, expect_error=1, expect_windows=2)
+
+# OSCILLATOR FAULTS, RESET AND RESTART
+# With a window of 256 the first window opens at cycle 17 after start and closes at 273, and
+# the third opens about 570 and closes about 830, so cycle 700 falls inside it. The restarts
+# land in the settle interval (5), in each wait of the handshake (273, 274), on the edge where
+# the count is read (275) and in an open window (700).
+case("no_edges", "tt", TARGET, event="no_edges", expect_error=1, expect_windows=0)
+case("stop_low_mid_window", "tt", TARGET, event="stop", at=700, level=0, expect_error=1,
+     expect_windows=2)
+case("stop_high_mid_window", "tt", TARGET, event="stop", at=700, level=1, expect_error=1,
+     expect_windows=2)
+case("reset_mid_window", "tt", TARGET, event="reset", at=700, target2=1800)
+case("reset_in_settle", "tt", TARGET, event="reset", at=5, target2=2300)
+for at, target2 in ((5, 2200), (273, 1700), (274, 2400), (275, 1900), (700, 2300)):
+    case(f"restart_at_{at}", "tt", TARGET, event="restart", at=at, target2=target2)
+case("again_after_done", "tt", TARGET, event="again", target2=1700)
+case("tt_window_1024", "tt", 4 * TARGET, window=1024, expect_code=nearest(counts(SETS["tt"], 1024),
+                                                                           4 * TARGET))
+
+# SWEEP FROM 2 LSB BELOW CODE 0 TO 2 LSB ABOVE CODE 63
+for name in SHAPED:
+    x = counts(SETS[name])
+    low = x[0] - 2 * (x[1] - x[0])
+    high = x[63] + 2 * (x[63] - x[62])
+    for k in range(SWEEP):
+        case(f"{name}_sweep_{k:02d}", name, round(low + (high - low) * k / (SWEEP - 1)))
+
+
+def value(v):
+    return f'"{v}"' if isinstance(v, str) else repr(v)
+
+
+with open(os.path.join(HERE, "logic_cases.toml"), "w") as f:
+    f.write("# Generated by tests/cases/make_logic_cases.py for benches/logic.py: do not edit.\n"
+            "# The sets are test inputs shaped like the corners' fits of model.oscillator, not\n"
+            "# fitted values; the carry set has a 2.5 % heavy segment 5, so the 31 -> 32 step is\n"
+            "# about 1.8 LSB, and the whole_* sets have C_eff and td solved so that two codes\n"
+            "# give whole counts (the ties and the strict LSB rule are then exact).\n"
+            "# Counts are osc_clk cycles in a window of reference cycles at f_ref.\n")
+    f.write(f"f_ref_hz = {F_REF:.0f}\nwindow = {WINDOW}\n\n")
+    f.write("cases = [\n")
+    for c in cases:
+        f.write("  { " + ", ".join(f"{k} = {value(v)}" for k, v in c.items()) + " },\n")
+    f.write("]\n")
+    for name, osc in SETS.items():
+        f.write(f"\n[sets.{name}]\nr_all_on = {osc.r_all_on!r}\n")
+        f.write("segments = [" + ", ".join(repr(s) for s in osc.segments) + "]\n")
+        f.write(f"c_eff = {osc.c_eff!r}\ntd = {osc.td!r}\n")
+print(f"{len(cases)} cases in logic_cases.toml")

@@ -343,3 +343,33 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   later; it gives 1.00 VDD at each corner, and about 0 with the patch, so the fault is caught
   there. The oscillator-level entry stays in configuration fusee_clock as a listed miss
   (signoff/pending, fault-powerup), run only with --release.
+
+## Model: the half-period from rest ran 0.7 % slow
+
+- **Seen:** the first half-period bench of the model (ramp A released from rest, ramp B held
+  at 0 V since the start, SB pulsed once) gave a half-period 0.7 % longer than the
+  oscillator's at every code: 16.696 ns against 16.575 ns at code 32, tt, the gap growing
+  with R (scratch runs of model/blocks.py and benches/window.py on the tt models).
+- **Cause:** the ripple that the oscillator leaves on VBP. At each hand-over the reset of
+  the other ramp (about 0.5 V down through MPS's gate-drain capacitance) pulls VBP 2.4 mV
+  down, and it recovers over about 15 ns. Averaged over the ramp, VBP sat 1.0 mV lower in
+  the oscillator than in the bench, and MPS's current was about 0.8 % higher. Starting
+  ramp B at 0.5 V in the bench overshot the other way (a 6.5 mV dip), and driving SB after
+  one natural half-period of ramp B left 0.24 %.
+- **Fix:** the bench breaks the loop at SB but keeps two half-periods of history: it starts
+  in state A, ramp A hands over to ramp B through RB, comparator B fires into a free
+  output, and the transient is stopped there, SB is driven at that instant and the run
+  resumed. Ramp A's second half-period is measured. The model then came within 0.07 %
+  (tt), 0.09 % (slow_cold) and 0.16 % (fast_hot) of the transistors at the trimmed code
+  (bench trim, `signoff sim signoff/fusee_clock.toml trim --corner C`).
+
+## Windows: the period at 200 ps steps was 0.08 % short
+
+- **Seen:** at tt, code 39, the window's period was 31.2865 ns at a 200 ps maximum step,
+  31.3017 ns at 100 ps, 31.3100 ns at 50 ps and 31.3105 ns at 20 ps (one period each,
+  scratch runs of benches/window.py). The model's block benches, at 20 ps, then disagreed
+  with the transistors by 0.08 % more than they should.
+- **Cause:** the window's step, not the circuit.
+- **Fix:** the windows of the trim and power benches and the model's half-period bench run at
+  50 ps (within 0.002 % of 20 ps). The drift bench keeps 200 ps, since its figure is a
+  ratio of periods at one step.
