@@ -14,7 +14,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(CONFIG) $(DRAWN:%=signoff/%.toml)
 
-.PHONY: setup run test signoff unit pending bench plots datasheet logic flow wire layout layout-png crossings FORCE
+.PHONY: setup run test signoff unit pending bench datasheet logic flow wire layout layout-png crossings FORCE
 
 setup:
 	bash .ci/setup.sh
@@ -88,9 +88,6 @@ datasheet: wire layout
 		signoff sim $(CONFIG) model_ranges --corner $$c --out build/datasheet/$$c || exit 1; done
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/fusee_clock/spec --ranges build/datasheet --out doc
 	$(PYTHON) scripts/plot_waveform.py build/signoff/fusee_clock/spec/startup/tt doc/waveform_tt.png
-
-plots: run
-	cp build/plots/waveform_tt.png doc/waveform_tt.png
 
 # the trim-search RTL's own bench while designing (Icarus cases, reset test, Verilator lint)
 logic:

@@ -5,9 +5,10 @@ We keep one row for every finding against the design. R1 to R13 come from *Desig
 the plan* and its second round (*Second round: the revision after the first cut*). Cases 1 and
 2 come from the second review of the plan. F1 to F9 are the faults found while the corners and
 mismatch were closed on the schematic and fc_cmp, fc_latch and fc_ramp were drawn and
-extracted. Each row gives the test or run that shows the fix works. A figure in the status
-column names the bench or row and the corner that made it, and "CI run" is ``make test`` as
-recorded in the README's results.
+extracted. M1 was found while the model was built, and the two planted faults of the model
+and the logic close the table. Each row gives the test or run that shows the fix works. A
+figure in the status column names the bench or row and the corner that made it, and "CI
+run" is ``make test`` as recorded in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -43,25 +44,32 @@ recorded in the README's results.
    * - R4 the search ends one LSB low
      - high
      - The six-window search ended up to one LSB low and never measured code 0.
-     - Seven-window nearest-code search with an error flag (benches/search.py). The LSB stays
-       under 0.95 % of f.
-     - tests/test_search.py and row trimmed_accuracy. Row trim_logic waits for the RTL search.
-     - Fixed in the transistor search and tests/test_search.py passes. trimmed_accuracy −0.12 / −0.32 / −0.14 % (CI run). The
-       RTL is not built yet.
+     - Seven-window nearest-code search with an error flag, in fc_trim_search and in the one
+       Python function that the model runs (model/search.py). The LSB stays under 0.95 % of f.
+     - Bench logic (row trim_logic): 237 cases in Icarus against the model's oscillator,
+       among them a target above f(63), below f(0), half an LSB between two codes, no edges,
+       edges that stop, a reset and a new start in mid-search, each checked against
+       model/search.py on the RTL's own counts. The reset test and tests/test_search.py.
+       Row trimmed_accuracy.
+     - Fixed. trim_logic 0 failed checks, reset test 0 unknowns (CI run). trimmed_accuracy
+       −0.19 / −0.33 / +0.47 % (CI run).
    * - R5 the trim bench measured the transistors' own best code
      - medium
      - A transistor search hides the error that the model's code brings.
-     - One trim run a corner judges the transistors at the model's code. A transistor search
-       stands in until the model exists.
-     - Rows trimmed_accuracy and model_accuracy from the one run.
-     - Not built yet. The model does not exist (pending under model_accuracy).
+     - One trim run a corner: the model's block benches, the fit, the search on the model,
+       then the transistors at the model's code.
+     - Rows trimmed_accuracy and model_accuracy from the one run (bench trim);
+       tests/test_model.py (an ideal R·C with a known td, the fit in both code orders,
+       missing and garbled figures).
+     - Fixed. model_accuracy −0.07 / −0.09 / −0.16 % at codes 39 / 58 / 20 (tt / slow_cold /
+       fast_hot, CI run).
    * - R6 td variation over temperature and supply
      - high
      - With td proportional to 1/IB, a 1.2 ns td moved 0.25 to 0.35 ns over the drift grid.
      - IB is flat over temperature (MN1 at its zero-TC point). The comparator's own drift is
        taken up by F2.
      - Bench cmp_delay at every corner, bench bias_tc and row drift.
-     - Bias part fixed. td 1.55 / 1.70 / 1.44 ns moving 0.14 / 0.17 / 0.10 ns over the grid (cmp_delay); drift 0.78 / 1.51 / 1.69 % (CI run), see F2.
+     - Bias part fixed. td 1.55 / 1.70 / 1.44 ns moving 0.14 / 0.17 / 0.10 ns over the grid (cmp_delay); drift 0.78 / 1.51 / 1.68 % (CI run), see F2.
    * - R7 the resistor line of the drift budget was too small
      - medium
      - RN's share at slow_cold's code gave about 0.72 % against a ±0.4 % line.
@@ -82,7 +90,7 @@ recorded in the README's results.
      - The comparator's drift is split into td and static trip, and MP5 gives a PTAT trip
        offset that cancels td's TC (F2).
      - Bench cmp_delay (td and static trip over the grid, every corner) and row drift.
-     - Breakdown at every corner in the README (resistor 0.20 / 0.30 / 0.31 %, td 0.14 / 0.17 / 0.10 ns, trip ±8.1 / ±8.8 / ±7.8 mV). Drift 0.78 / 1.51 / 1.69 % (CI run).
+     - Breakdown at every corner in the README (resistor 0.20 / 0.30 / 0.31 %, td 0.14 / 0.17 / 0.10 ns, trip ±8.1 / ±8.8 / ±7.8 mV). Drift 0.78 / 1.51 / 1.68 % (CI run).
    * - R10 the fixed 8 MHz bank cannot close the ratio at the code ends
      - high
      - At fast_hot, code 63, the code-end residual and td's spread add to about 2.4 % against
@@ -98,7 +106,7 @@ recorded in the README's results.
      - 15 µA a comparator and 10 µA for the latch, from copies of IB. The trip offset (F2), not
        more current, holds the drift.
      - Bench currents at tt against the budget, and row power.
-     - Comparators 19.9 µA, latch 6.7 µA (bench currents, tt); power 92.1 µW (CI run).
+     - Comparators 19.9 µA, latch 6.7 µA (bench currents, tt); power 91.8 µW (CI run).
    * - R12 a loop-gain probe at RTOP reads a meaningless margin
      - medium
      - A break at RTOP leaves the positive loop through MP1 closed, so the margin means nothing.
@@ -145,7 +153,7 @@ recorded in the README's results.
        drift row judges the sum.
      - Bench cmp_delay at every corner, on a ramp from a current into the real fc_ramp, and
        row drift.
-     - Partly: td moves 0.14 / 0.17 / 0.10 ns and the trip ±8.1 / ±8.8 / ±7.8 mV at tt / slow_cold / fast_hot, against ±0.08 ns and ±1.8 mV; the two cancel in the period (drift 0.78 / 1.51 / 1.69 %, CI run).
+     - Partly: td moves 0.14 / 0.17 / 0.10 ns and the trip ±8.1 / ±8.8 / ±7.8 mV at tt / slow_cold / fast_hot, against ±0.08 ns and ±1.8 mV; the two cancel in the period (drift 0.78 / 1.51 / 1.68 %, CI run).
    * - F3 the 8 MHz ratio
      - high
      - The 8 MHz range missed the ratio at the code ends and over mismatch.
@@ -188,12 +196,37 @@ recorded in the README's results.
        exists.
      - Keys without a colon on the pending list (model fault, logic fault).
      - The sign-off run of the oscillator's configuration.
-     - Done.
+     - Done. Both faults are now planted and caught (last two rows), and their keys are off
+       the list.
    * - F9 documents and structure
      - low
      - Documents sat in two folders, model/ held non-model code, and cell files carried port
        summaries and pasted results.
-     - One doc folder, model/ for the Python model only (window runner and search in
-       benches/), and cell files without port summaries or results.
+     - One doc folder, model/ for the Python model only (the window runner in benches/, the
+       search in model/ since the model runs it), and cell files without port summaries or
+       results.
      - None, a change of structure.
      - Done.
+   * - M1 the model's half-period from rest ran slow
+     - medium
+     - A half-period bench that started ramp A from rest gave a half-period 0.7 % longer than
+       the oscillator's, past the model's ±0.3 % target.
+     - The bench breaks the loop at SB after two natural half-periods, so VBP carries the
+       oscillator's ripple (design failures, "Model: the half-period from rest ran 0.7 %
+       slow").
+     - Row model_accuracy; the drift bench's model against transistors on the 3 × 3 grid.
+     - Fixed. model_accuracy as in R5; the model's drift 0.81 / 1.48 / 1.72 % against the
+       transistors' 0.78 / 1.51 / 1.68 % (CI run).
+   * - Fault rn_decimal_slip (model)
+     - —
+     - RN drawn at 19.6 squares instead of 1.96: the resistor's TC no longer cancels, and the
+       model's drift moves with it.
+     - None, a planted fault.
+     - Row drift must fail with the patch.
+     - Caught: drift 5.80 to 7.23 % at the three corners (CI run, faults).
+   * - Fault search_seventh_window_skipped (logic)
+     - —
+     - fc_trim_search decides after the sixth window and never measures code 0.
+     - None, a planted fault.
+     - Row trim_logic must fail with the patch.
+     - Caught: 75 failed checks (CI run, faults).

@@ -53,6 +53,16 @@ def tag(temp, vdd):
     return f"t{temp}_v{vdd}".replace("-", "m").replace(".", "p")
 
 
+def finish(fig, ax, ylabel, title, path):
+    ax.set_xlabel("trim code")
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def frequency_against_code(run, out):
     fig, ax = plt.subplots(figsize=(6, 3.8), dpi=100)
     codes = range(64)
@@ -69,13 +79,8 @@ def frequency_against_code(run, out):
               need(trim, "freq_mhz", trim_log)]
         ax.plot(xs, ys, "o", color=COLOURS[corner], ms=4, mfc="none")
     ax.axhline(32, color="grey", lw=0.6, ls=":")
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("frequency (MHz), 32 MHz range")
-    ax.set_title("Frequency against code: model (lines), transistors (circles)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_freq_code.png")
+    finish(fig, ax, "frequency (MHz), 32 MHz range", "Frequency against code: model (lines), transistors (circles)",
+           out / "datasheet_freq_code.png")
 
 
 def frequency_against_temperature(run, out):
@@ -113,13 +118,8 @@ def ratio_against_code(run, ranges, out):
                           need(points, "ratio_error_c63_pct", range_log)], "o", color=COLOURS[corner],
                 ms=4, mfc="none")
     ax.axhspan(-2, 2, color="green", alpha=0.06)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("f(32 MHz range) / 4 f(8 MHz range) - 1 (%)")
-    ax.set_title("8 MHz ratio against code: model (lines), transistors (circles)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet_ratio.png")
+    finish(fig, ax, "f(32 MHz range) / 4 f(8 MHz range) - 1 (%)",
+           "8 MHz ratio against code: model (lines), transistors (circles)", out / "datasheet_ratio.png")
 
 
 def main():

@@ -12,8 +12,11 @@ cancels at the centre code.
 Every block is in transistors, as hand-written SPICE. The comparator, the latch and the
 ramp with its 8 MHz bank are drawn in KLayout and simulated from their extraction; the
 resistor DAC, the bias and the 8 MHz hand-over delay are simulated from their schematics
-with estimated wire loads. The Python model and the trim-search RTL are not built yet.
-What is not met or not built is on `signoff/pending`, which CI prints.
+with estimated wire loads. A Python model (`model/`) is fitted at each corner from block
+benches and picks the trim code, and the production trim search is the SystemVerilog block
+fc_trim_search (`rtl/`), taken through the kit's OpenROAD flow. The datasheet is
+[`doc/datasheet.md`](doc/datasheet.md). What is not met or not built is on
+`signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -39,56 +42,41 @@ the leaf file that LVS reads stays free of them.
 
 ## Results
 
-All figures of the table come from one `.ci/run` on a clean clone with an empty HOME
-(2026-12-23, commit 08969fa; `make test`, `signoff run` of each configuration, 20.5 minutes
-on 8 cores). The rows they share gave the same figures in the runs of 4b64b04 and of
-dbb7304, the first with the benches' raised absolute tolerances (design failures, "a time
-step too small at RTOP"). The view column says where each figure comes from: "extracted"
-means that fc_cmp, fc_latch and fc_ramp are simulated from their drawn and extracted
-layouts, and fc_rdac, fc_bias and fc_rdly from their schematics with estimated wire loads.
-Mismatch rows take 20 samples at each corner. Corners: tt (tt, 1.2 V, 27 °C), slow_cold (ss,
-wcs R and C, 1.08 V, −40 °C), fast_hot (ff, bcs R and C, 1.32 V, 85 °C).
+From one `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 638df0c; `make
+test`, `signoff run` of each configuration, 27.5 minutes on 8 cores). Every configuration
+ends **SIGNOFF PASS**, and every planted fault is caught. The datasheet has every row at
+every corner, with its view, and the main curves. The worst case over the three corners
+(tt, slow_cold, fast_hot) and, for the mismatch rows, over 20 samples at each:
 
-**This release is not signed off.** The oscillator's configuration ends SIGNOFF OPEN: every
-transistor row below is met at every corner and over mismatch, and what fails is on
-`signoff/pending` (the model, the trim logic and its flow, the jitter row). The three
-drawn cells' configurations end SIGNOFF PASS. The latch fault is not caught by the
-oscillator's power-up row, a listed miss (below), and fc_rdly is not drawn.
+| row | limit | worst | where | view |
+|---|---|---|---|---|
+| trimmed_accuracy (function_tt at tt: −0.19 %) | ±1 % | +0.47 % | fast_hot, code 20 | extracted, at the model's code |
+| model_accuracy | ±0.5 % | −0.16 % | fast_hot | model against extracted |
+| drift | ≤ 2 % | 1.68 % | fast_hot, code 18 | extracted |
+| startup | ≤ 1.5 µs | 0.345 µs | slow_cold | extracted |
+| low_range_ratio / low_range_ratio_mismatch | ±2 % | −1.15 % / −1.57 % | slow_cold | extracted |
+| trim_span / trim_span_mismatch | ≥ 2 codes | 5 / 2 | slow_cold | extracted |
+| power | ≤ 200 µW | 91.8 µW | tt | extracted |
+| bias_stability | ≥ 45° | 65.7° | fast_hot, code 0 | schematic with the real loads |
+| bias_startup | ≤ 1.0 µs | 0.311 µs | slow_cold | schematic with the real loads |
+| trim_logic | 0 | 0 failed checks | logic bench | RTL in Icarus |
+| trim_logic_setup / trim_logic_hold | ≥ 0 | +12.96 / +0.109 ns | slow / fast Liberty, 5 % derate | routed block |
+| trim_logic_violations | 0 | 0 | routed block | routed block |
+| period_jitter (stretch) | ≤ 60 ps | 52.1 ps | fast_hot | model, from .noise |
+| own rows (power-up, bias over temperature, mode changes) | see below | met | all corners | extracted |
 
-| row | limit | tt | slow_cold | fast_hot | view | status |
-|---|---|---|---|---|---|---|
-| trimmed_accuracy: error from 32 MHz after trim (code) | ±1 % | −0.12 % (39) | −0.32 % (58) | −0.14 % (19) | extracted | met |
-| function_tt: the same at tt | ±1 % | −0.12 % (39) | — | — | extracted | met |
-| drift: −40…85 °C × 1.08…1.32 V at the 27 °C, 1.2 V code (code) | ≤ 2 % | 0.78 % (39) | 1.51 % (57) | 1.69 % (17) | extracted | met |
-| startup: enable to every period within 1 % | ≤ 1.5 µs | 0.250 µs | 0.345 µs | 0.207 µs | extracted | met |
-| low_range_ratio: codes 0 / 63 | ±2 % | +0.52 / +0.68 % | +0.21 / −1.15 % | −0.29 / −0.02 % | extracted | met |
-| low_range_ratio_mismatch: both codes, 20 samples | ±2 % | +0.03 … +1.05 % | −1.57 … +0.65 % | −0.69 … +0.32 % | extracted | met |
-| trim_span: codes to spare | ≥ 2 | 24 | 5 | 19 | extracted | met |
-| trim_span_mismatch: least over 20 samples | ≥ 2 | 20 | 2 | 17 | extracted | met |
-| power at 32 MHz | ≤ 200 µW | 92.1 µW (trim bench at tt, code 39) | — | — | extracted | met |
-| bias_stability: phase margin, codes 0 / 63 | ≥ 45° | 86.3 / 105.5° | 100.1 / 106.6° | 65.7 / 91.4° | schematic (fc_bias) with the real loads | met |
-| bias_startup: V(RTOP) settled after EN | ≤ 1.0 µs | 0.261 µs | 0.311 µs | 0.210 µs | schematic (fc_bias) with the real loads | met |
-| model_accuracy | ±0.5 % | — | — | — | — | not built yet (pending) |
-| trim_logic, trim_logic_setup, trim_logic_hold, trim_logic_violations | 0 | — | — | — | — | not built yet (pending) |
-| period_jitter (stretch) | ≤ 60 ps | — | — | — | — | not built yet (pending) |
-| own: powerup_handovers (EN tied high, VDD ramped over 5 µs) | ≥ 3 | 37 | 31 | 42 | extracted | met |
-| own: bias_flat_over_temperature (IB over −40…85 °C) | ≤ 2 % | 0.18 % | 0.08 % | 0.20 % | schematic | met |
-| own: modes_trim_runts / stops / settle (TRIM 0 → 63 → 0 → 32) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.157 µs | 0 / 0 / 0.264 µs | 0 / 0 / 0.196 µs | extracted | met |
-| own: modes_en_runts / stops / settle / resumed (EN low 5 ns and 200 ns) | 0 / 0 / ≤ 1.5 µs / ≥ 2 | 0 / 0 / 0.251 µs / 2 | 0 / 0 / 0.343 µs / 2 | 0 / 0 / 0.215 µs / 2 | extracted | met |
-| own: modes_range_runts / stops / settle (RANGE both ways in mid-ramp) | 0 / 0 / ≤ 1.5 µs | 0 / 0 / 0.115 µs | 0 / 0 / 0.139 µs | 0 / 0 / 0.093 µs | extracted | met |
+The trim bench is one command a corner (design review R5). It runs the model's block
+benches at the corner, fits the model, runs the search of fc_trim_search on the model's
+frequencies, and simulates the whole oscillator at the model's code. The model's own
+frequency at that code is printed beside the transistors' (model_error_pct). The drift
+row's code is the model's code at 27 °C, 1.2 V on the corner's process, so it can differ
+from the corner's trimmed code. The margin aimed for when the corners were closed (drift
+at most 1.5 %, ratio within ±1.5 %) is not reached everywhere: drift is 1.51 % at
+slow_cold and 1.68 % at fast_hot, and the lowest slow_cold mismatch sample of the 8 MHz
+ratio is −1.57 %. All three meet the specification's limits.
 
-The mode changes are three benches (modes_trim, modes_en, modes_range), run at every corner.
-The margin aimed for when the corners were closed (drift at most 1.5 %, ratio within ±1.5 %)
-is not reached everywhere: drift is 1.51 % at slow_cold and 1.69 % at fast_hot, and the
-lowest slow_cold mismatch sample of the 8 MHz ratio is −1.57 %; all three meet the
-specification's limits.
-
-The trim bench's code comes from a transistor search (the seven-window nearest-code search
-of `benches/search.py` on settled windows), not from the model, which is not built yet
-(design review R5). The drift row's code is the one found at 27 °C, 1.2 V on the corner's
-process, so it differs from the corner's own trimmed code.
-
-The drawn cells' own configurations, each with DRC and LVS clean:
+The drawn cells' own configurations, each with DRC and LVS clean (own runs of 2026-12-23,
+the same figures in the clean-clone run of 638df0c):
 
 | configuration | row | limit | tt | slow_cold | fast_hot | area |
 |---|---|---|---|---|---|---|
@@ -169,26 +157,30 @@ PCells, DRC and LVS in `signoff run`).
 
 ### Bench times
 
-The clean-clone run of commit 08969fa took 20.5 minutes from `.ci/run` to its end on 8
-cores, 1123 s of it in the spec check of the oscillator's configuration; the three drawn
-cells' configurations took under a minute each. Each run of a bench, on one core, while
-the others shared the machine (from the run folders' times):
+The clean-clone run of commit 638df0c took 27.5 minutes from `.ci/run` to its end on 8
+cores: 1267 s in the spec check of the oscillator's configuration, 264 s in its planted
+faults (the drift bench again at every corner, with the RN fault), and under a minute for
+each drawn cell's configuration. Each run of a bench, while the others shared the machine
+(from the run folders' times), on one core except where a second is named:
 
 | bench | runs | each |
 |---|---|---|
-| trim (search at each corner) | 3 | 61–67 s |
-| drift (search and the 3 × 3 grid) | 3 | 168–192 s |
-| startup | 3 | 118–163 s |
-| range (both codes, both ranges) | 3 + 60 samples | 42–76 s |
-| span | 3 + 60 samples | 13–25 s |
-| power | 1 | 58 s |
-| bias_loop / bias_startup / bias_tc | 3 each | 36–43 s / 8–10 s / under 1 s |
-| powerup | 3 | 193–250 s |
-| modes_trim / modes_en / modes_range | 3 each | 174–199 s / 155–167 s / 180–201 s |
+| trim (model's block benches, fit, search, one window) | 3 | 49–56 s |
+| drift (fit and search, then the grid on two cores) | 3 | 156–185 s |
+| startup | 3 | 178–193 s |
+| range (both codes, both ranges) | 3 + 60 samples | 37–77 s |
+| span | 3 + 60 samples | 15–37 s |
+| power | 1 | 38 s |
+| jitter | 3 | 34–42 s |
+| logic | 1 | 20 s |
+| flow (ORFS on two cores) | 1 | 271 s |
+| bias_loop / bias_startup / bias_tc | 3 each | 44–48 s / 9–14 s / under 1 s |
+| powerup | 3 | 213–280 s |
+| modes_trim / modes_en / modes_range | 3 each | 193–230 s / 175–216 s / 215–235 s |
 
-signoff starts the runs in the order of the rows, so powerup's row stands before the modes
-rows. An earlier run, before the windows were shortened, did not finish in 48 minutes
-(design failures, "CI: the whole run went far past 30 minutes").
+signoff starts the runs in the order of the rows, so the modes benches, whose rows come
+last, end the spec check. An earlier run, before the windows were shortened, did not finish
+in 48 minutes (design failures, "CI: the whole run went far past 30 minutes").
 
 ## Sign-off
 
@@ -199,8 +191,9 @@ and the project's configurations in `signoff/`: `fusee_clock.toml` (kind models,
 oscillator) and one configuration of kind analog for each drawn cell (`fc_cmp.toml`,
 `fc_latch.toml`, `fc_ramp.toml`, each with DRC, LVS and one row on that cell alone). Its
 last line is the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means
-that everything that failed is on `signoff/pending`; the oscillator's configuration ends
-SIGNOFF OPEN in this release.
+that everything that failed is on `signoff/pending`. Every configuration ends SIGNOFF PASS
+in this release. Two items stay on the pending list without failing a check: fc_rdly is
+not drawn, and the latch fault is not caught by the power-up row (below).
 
 The project's own rows, besides the specification's:
 
@@ -220,6 +213,8 @@ Planted faults (`tests/faults/`, applied by `signoff` to a copy of the project):
 |---|---|---|
 | latch_no_reset_priority.patch | Q's pull-up and preset gated by ENB instead of X, in the schematic and the layout alike | row latch_reset_priority of fc_latch (0.00 VDD at each corner against 0.9). Against powerup_handovers it is not caught (37 / 31 / 42 hand-overs with the patch): that entry runs only with `--release` and stands on `signoff/pending` as fault-powerup |
 | ramp_bank_unit_off.patch | one cmim unit of the bank left off the array in the layout script | LVS of fc_ramp |
+| rn_decimal_slip.patch | RN of fc_rdac drawn at 19.6 squares instead of 1.96, so the resistor's TC no longer cancels (the model's drift moves with it) | row drift: 5.80 to 7.23 % at the three corners (CI run) |
+| search_seventh_window_skipped.patch | fc_trim_search decides after the sixth window, so code 0 is never measured | row trim_logic: 75 failed checks (CI run) |
 
 ## Commands
 
@@ -231,23 +226,25 @@ under `$PDK_ROOT`, `signoff`):
     make test                 # the layouts, the project's tests, signoff run of every
                               # configuration, then the pending list
 
-`make bench B=cmp_delay C=slow_cold` runs one bench at one corner, `make layout` writes the
-GDS of the drawn cells into `build/gds/`, `make layout-png` renews their pictures in `doc/`,
-`make plots` renews `doc/waveform_tt.png`, and `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges (below). CI (`.ci/run`)
-runs `make setup` and `make test`.
-
-![start-up at tt](doc/waveform_tt.png)
-
-`doc/waveform_tt.png`: output of `scripts/plot_waveform.py` for bench `startup` at tt
-(`make plots`).
+`make bench B=cmp_delay C=slow_cold` runs one bench at one corner, `make logic` the
+trim-search RTL's bench, `make flow` its OpenROAD flow (in `build/flow/`), `make layout`
+writes the GDS of the drawn cells into `build/gds/`, `make layout-png` renews their
+pictures in `doc/`, `make datasheet` renews the datasheet's curves from the last
+`signoff run` of the oscillator, and `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges (above). CI (`.ci/run`) runs `make setup` and
+`make test`. The logic bench needs Icarus Verilog and Verilator, and the flow needs
+OpenROAD-flow-scripts in `$FLOW_HOME`, as the machine has them.
 
 ## Files
 
     spice/      the cells (fc_*.spice), the top level fc_osc.spice, wire/ (estimated wire loads)
     layout/     one KLayout script a drawn cell, common.py (rows, channel), png.py (pictures)
-    benches/    one deck or command a bench; window.py runs one oscillator window, search.py the nearest-code search
+    model/      the Python model: oscillator.py (equations), blocks.py (block benches), fit.py,
+                search.py (the search of fc_trim_search), jitter.py
+    rtl/ tb/    fc_trim_search.sv, its case bench and its reset test
+    flow/       the ORFS configuration and constraints of fc_trim_search
+    benches/    one deck or command a bench; window.py runs one oscillator window
     signoff/    locked limits copy, configurations, pending list
     tests/      unit tests, cases/ (own inputs and their generators), faults/ (planted patches)
     doc/        design_review.rst (review table), failures.md (design failures), plots and layout pictures
-    scripts/    plot_waveform.py, wire_netlist.py
+    scripts/    datasheet_plots.py, plot_waveform.py, wire_netlist.py
