@@ -201,4 +201,6 @@ From the same run (bench jitter, at the model's code of each corner):
 | period jitter, rms | 40.4 ps | 29.8 ps | 52.1 ps |
 
 The poly resistors carry 9 to 15 % of the ramp current's noise. Flicker noise is integrated
-from 1 kHz, that is period jitter over a 1 ms record.
+from 1 kHz, that is period jitter over a 1 ms record. At fast_hot the ramp current's part
+(37.0 ps) is above the 30 ps of the jitter budget (*Architecture and budgets*, section 4),
+and the comparator's part is within its 47 ps. The stretch row holds at every corner.
