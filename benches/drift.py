@@ -42,7 +42,8 @@ def largest_move(freqs, nominal):
 
 
 def main():
-    osc, _ = fitted(*NOMINAL[::-1], name="drift_model")
+    temp0, vdd0 = NOMINAL
+    osc, _ = fitted(vdd0, temp0, name="drift_model")
     code, _, error, _ = nearest_code(lambda c: osc.frequency(c) / 1e6, TARGET_MHZ)
     print(f"code = {code}")
     print(f"search_error = {int(error)}")

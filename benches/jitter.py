@@ -12,21 +12,19 @@ comparator's delay. Exits non-zero when a simulation fails or a figure is missin
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]  # the model package ahead of the benches
-from model import blocks, jitter as model  # noqa: E402
-from window import SimulationFailed, code_bits  # noqa: E402
+from model import jitter as model  # noqa: E402
+from model.ngspice import SimulationFailed, simulate  # noqa: E402
+from model.oscillator import code_bits  # noqa: E402
 
 F_TOP = 1e10            # top of the .noise sweeps, far above the comparator's bandwidth
 POINTS_PER_DECADE = 20
 
-_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                    r"interrupted due to error|no such command|unable to open|failed!", re.I | re.M)
-_VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M | re.I)
+_FAILED_MEASURE = re.compile(r"failed!", re.I)
 _RESISTOR = re.compile(r"\.nr1$")   # the r3_cmc element inside the kit's rppd and rhigh
 MEASURED = ("v_rtop", "gm1", "i_r", "i_n1", "trip_v", "vc_trip", "bw_a_hz", "gain_a_db", "bw_c_hz",
             "gain_c_db", "i_mid", "i_trip", "charge_s", "slope_v_per_s", "td_s")
@@ -38,6 +36,13 @@ def deck(code, vdd, temp, header, netlist):
                      for pin in ("en", "rng", "t5", "t4", "t3", "t2", "t1", "t0", "hold", "rel"))
     half = vdd / 2
     sweep = f"dec {POINTS_PER_DECADE} {model.FLICKER_FLOOR_HZ:g} {F_TOP:g}"
+    bandwidths = "\n".join(
+        f"let h{node} = vdb(xc.{node})\n"
+        f"meas ac gain_{node}_db find h{node} at={model.FLICKER_FLOOR_HZ:g}\n"
+        f"let h{node}3 = gain_{node}_db - 3\n"
+        f"meas ac bw_{node}_hz when h{node}=$&h{node}3 fall=1\n"
+        f"echo \"gain_{node}_db = $&gain_{node}_db\"\n"
+        f"echo \"bw_{node}_hz = $&bw_{node}_hz\"" for node in ("c", "a"))
     return f"""jitter: .noise of comparator and ramp current, and one charge of the ramp, code {code}
 .include {header}
 .include {netlist}
@@ -118,19 +123,7 @@ echo "i_mid = $&i_mid"
 let vc_trip = v(xc.c)
 echo "vc_trip = $&vc_trip"
 ac {sweep}
-let hc = vdb(xc.c)
-meas ac gain_c_db find hc at={model.FLICKER_FLOOR_HZ:g}
-let h3 = gain_c_db - 3
-meas ac bw_c_hz when hc=$&h3 fall=1
-echo "gain_c_db = $&gain_c_db"
-echo "bw_c_hz = $&bw_c_hz"
-let ha = vdb(xc.a)
-meas ac gain_a_db find ha at={model.FLICKER_FLOOR_HZ:g}
-let a3 = gain_a_db - 3
-meas ac bw_a_hz when ha=$&a3 fall=1
-echo "gain_a_db = $&gain_a_db"
-echo "bw_a_hz = $&bw_a_hz"
-
+{bandwidths}
 * noise densities, each written with every device's contribution; after .noise the
 * integrated plot is the current one and the densities are the plot before it
 set filetype=ascii
@@ -252,19 +245,15 @@ def run(code, folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     text = deck(code, vdd, temp, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    deck_path = folder / f"jitter_code{code}.sp"
-    log_path = folder / f"jitter_code{code}.log"
-    deck_path.write_text(text)
+    name = f"jitter_code{code}"
+    log_path = folder / f"{name}.log"
     for stale in ("noise_cmp.raw", "noise_ramp.raw"):
         (folder / stale).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    if done.returncode != 0 or _ERROR.search(log):
-        raise SimulationFailed(f"ngspice failed in {log_path}")
+    values, log = simulate(text, name, folder)
+    if _FAILED_MEASURE.search(log):
+        raise SimulationFailed(f"a measure failed in {log_path}")
     if "Using SPARSE 1.3" not in log or "Using KLU" in log:
         raise SimulationFailed(f"ngspice did not run on Sparse 1.3 ({log_path})")
-    values = {k: float(v) for k, v in _VALUE.findall(log)}
     missing = [k for k in MEASURED if k not in values or not math.isfinite(values[k])]
     if missing:
         raise SimulationFailed(f"no value for {', '.join(missing)} in {log_path}")
@@ -378,7 +367,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         r = jitter_at(model_code(), folder)
-    except (SimulationFailed, blocks.SimulationFailed, ValueError) as failure:
+    except (SimulationFailed, ValueError) as failure:
         print(f"jitter: {failure}", file=sys.stderr)
         sys.exit(1)
     ps = 1e12

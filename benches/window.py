@@ -14,25 +14,13 @@ alone. The corner's models come from $SIGNOFF_HEADER and the cells from $SIGNOFF
 as signoff's command benches give them.
 """
 import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                    r"interrupted due to error|no such command|unable to open", re.I | re.M)
-_VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-class SimulationFailed(RuntimeError):
-    pass
-
-
-def code_bits(code):
-    """TRIM5..TRIM0 of a code, MSB first."""
-    if not 0 <= code <= 63:
-        raise ValueError(f"trim code {code} is outside 0..63")
-    return [(code >> bit) & 1 for bit in range(5, -1, -1)]
+sys.path.insert(0, str(ROOT))
+from model.ngspice import SimulationFailed, simulate  # noqa: E402
+from model.oscillator import code_bits  # noqa: E402
 
 
 def window(code, vdd, temp, rng=0, periods=1, tstop_ns=None, tstep_ps=50, name="window", folder=None):
@@ -91,15 +79,8 @@ end
 .endc
 .end
 """
-    deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    if done.returncode != 0 or _ERROR.search(log):
-        raise SimulationFailed(f"ngspice failed in {log_path}")
-    values = {k: float(v) for k, v in _VALUE.findall(log)}
+    values, _ = simulate(deck, name, folder)
     start = [values.get(k) for k in ("start_q", "start_qb", "start_rsta")]
     if None in start or not (start[0] > 0.9 * vdd and start[1] < 0.1 * vdd and start[2] < 0.1 * vdd):
         raise SimulationFailed(f"the latch did not start at Q = 1, QB = 0, RSTA = 0 ({log_path})")

@@ -23,24 +23,17 @@ The nets between cells carry the wire loads of spice/fc_osc.spice, read from it.
 """
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from model.ngspice import SimulationFailed, simulate
 from model.oscillator import BITS, TOP_CODE, code_bits
 
 ROOT = Path(__file__).resolve().parent.parent
-_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                    r"interrupted due to error|no such command|unable to open", re.I | re.M)
-_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 _LOAD = re.compile(r"^(CW\w+)\s+(\w+)\s+(\w+)\s+([0-9.]+[fp])\b", re.M)
 STEP = "50p"  # the window benches' step: their period is within 0.02 % of one at 20 ps
 OPTIONS = "reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11"
 PINS = (("en", "en"), ("rg", "range"), ("t5", "trim5"), ("t4", "trim4"), ("t3", "trim3"),
         ("t2", "trim2"), ("t1", "trim1"), ("t0", "trim0"))
-
-
-class SimulationFailed(RuntimeError):
-    pass
 
 
 def wire_loads():
@@ -217,39 +210,18 @@ Vsb  sbn 0 pulse(0 0 1u 0.1n 0.1n 1n 2u)
 """
 
 
-def _simulate(text, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or _ERROR.search(log):
-        raise SimulationFailed(f"ngspice failed in {folder / name}.log")
-    values = {}
-    for key, text_value in _VALUE.findall(log):
-        try:
-            values[key] = float(text_value)
-        except ValueError:
-            continue
-    return values
-
-
 def run(codes, vdd, temp, ranges=(0,), name="blocks", folder=None):
     """Both block benches at one supply and temperature; their figures as one dict.
 
     Raises SimulationFailed on any ngspice error or a static trip that was not found.
     """
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    values = _simulate(dc_deck(codes, vdd, temp, f"{name}_dc"), f"{name}_dc", folder)
+    values, _ = simulate(dc_deck(codes, vdd, temp, f"{name}_dc"), f"{name}_dc", folder)
     v_trips = {}
     for code in codes:
         v_trip = values.get(f"v_trip_c{code}", -1)
         if not 0 < v_trip < vdd:
             raise SimulationFailed(f"no static trip of fc_cmp at code {code} ({folder / name}_dc.log)")
         v_trips[code] = v_trip
-    values.update(_simulate(half_deck(codes, v_trips, vdd, temp, ranges, f"{name}_half"), f"{name}_half", folder))
-    for code in codes:
-        for low in ranges:
-            for key in ("v_rtop", "ib", "v_trip"):
-                values[f"{key}_c{code}_r{low}"] = values[f"{key}_c{code}"]
+    values.update(simulate(half_deck(codes, v_trips, vdd, temp, ranges, f"{name}_half"), f"{name}_half", folder)[0])
     return values

@@ -10,7 +10,7 @@ the latch, the trip against V(RTOP) (MN3 against MN1) and the ramp mirror's rati
 import math
 from dataclasses import dataclass
 
-from model.oscillator import BITS, TOP_CODE, Oscillator
+from model.oscillator import BITS, TOP_CODE, Oscillator, resistance
 
 
 class FitError(ValueError):
@@ -63,13 +63,14 @@ def half_period(values, code, low=False):
     t0, t1, t2, t2b, t3 = (_get(values, f"{edge}_{tag}") for edge in ("t0", "t1", "t2", "t2b", "t3"))
     if not 0 < t0 < t1 < t2 < t2b < t3:
         raise FitError(f"half-period {tag}: edges out of order or missing ({t0}, {t1}, {t2}, {t2b}, {t3})")
-    v_trip = _get(values, f"v_trip_{tag}")
+    # the bias and the static trip do not depend on the range
+    v_trip = _get(values, f"v_trip_c{code}")
     i_ramp = _get(values, f"i_ramp_{tag}")
-    ib = _get(values, f"ib_{tag}")
+    ib = _get(values, f"ib_c{code}")
     if not (v_trip > 0 and i_ramp > 0 and ib > 0):
         raise FitError(f"half-period {tag}: trip, ramp current or IB not positive")
     return HalfPeriod(code, low, t3 - t0, t1 - t0, t2 - t1, t2b - t2, t3 - t2,
-                      _get(values, f"v_rtop_{tag}"), ib, v_trip, i_ramp)
+                      _get(values, f"v_rtop_c{code}"), ib, v_trip, i_ramp)
 
 
 def segments(values):
@@ -81,9 +82,9 @@ def segments(values):
     return r63, segs
 
 
-def _line(halves, resistance):
+def _line(halves, r63, segs):
     lo, hi = halves
-    r_lo, r_hi = resistance(lo.code), resistance(hi.code)
+    r_lo, r_hi = resistance(lo.code, r63, segs), resistance(hi.code, r63, segs)
     if r_hi == r_lo:
         raise FitError("the two fitted codes have the same R")
     c_eff = (hi.t_half - lo.t_half) / (r_hi - r_lo)
@@ -95,14 +96,13 @@ def fit(values, codes, low=False):
     if len(codes) != 2:
         raise FitError(f"two fitted codes needed, not {codes}")
     r63, segs = segments(values)
-    probe = Oscillator(r63, segs, c_eff=1.0, td=0.0)
     halves = {(code, False): half_period(values, code) for code in codes}
-    c_eff, td = _line([halves[(code, False)] for code in codes], probe.resistance)
+    c_eff, td = _line([halves[(code, False)] for code in codes], r63, segs)
     extra = {}
     if low:
         for code in codes:
             halves[(code, True)] = half_period(values, code, low=True)
-        c_low, td_low_all = _line([halves[(code, True)] for code in codes], probe.resistance)
+        c_low, td_low_all = _line([halves[(code, True)] for code in codes], r63, segs)
         t_replica = sum(halves[(c, True)].t_rdly - halves[(c, False)].t_rdly for c in codes) / len(codes)
         extra = {"c_eff_low": c_low, "td_low": td_low_all - t_replica, "t_replica": t_replica}
     return Oscillator(r63, segs, c_eff, td, **extra), halves
@@ -114,5 +114,4 @@ def at_code(values, code, low=False):
     At a single code the half-period splits as R * C_eff + td with C_eff = t_ramp / R and
     td = td_cmp + t_path, so a drift over temperature and supply can be laid on its parts.
     """
-    r63, segs = segments(values)
-    return Oscillator(r63, segs, c_eff=1.0, td=0.0).resistance(code), half_period(values, code, low)
+    return resistance(code, *segments(values)), half_period(values, code, low)

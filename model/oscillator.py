@@ -26,6 +26,12 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
 
 
+def resistance(code, r_all_on, segments):
+    """R(code): R63 plus every segment whose bit is 0."""
+    bits = code_bits(code)[::-1]
+    return r_all_on + sum(seg for seg, bit in zip(segments, bits) if not bit)
+
+
 @dataclass(frozen=True)
 class Oscillator:
     r_all_on: float          # R at code 63, every segment bypassed
@@ -43,8 +49,7 @@ class Oscillator:
             raise ValueError("R63 and C_eff must be positive")
 
     def resistance(self, code):
-        bits = code_bits(code)[::-1]
-        return self.r_all_on + sum(seg for seg, bit in zip(self.segments, bits) if not bit)
+        return resistance(code, self.r_all_on, self.segments)
 
     def half_period(self, code, low=False):
         r = self.resistance(code)

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import blocks, fit  # noqa: E402
+from model import blocks, fit, ngspice  # noqa: E402
 from model.oscillator import Oscillator, code_bits  # noqa: E402
 
 SEGMENTS = (400.0, 800.0, 1600.0, 3200.0, 6400.0, 12800.0)
@@ -56,7 +56,7 @@ def figures(osc, codes, start=30e-9, ramp_share=0.85):
         values.update({
             f"t0_{tag}": start, f"t1_{tag}": start + t_ramp, f"t2_{tag}": start + half - 0.4e-9,
             f"t2b_{tag}": start + half - 0.25e-9, f"t3_{tag}": start + half,
-            f"v_rtop_{tag}": 0.47, f"ib_{tag}": 0.47 / osc.resistance(code), f"v_trip_{tag}": 0.44,
+            f"v_rtop_c{code}": 0.47, f"ib_c{code}": 0.47 / osc.resistance(code), f"v_trip_c{code}": 0.44,
             f"i_ramp_{tag}": 0.47 / osc.resistance(code)})
     return values
 
@@ -86,7 +86,7 @@ def test_parts_of_a_half_period():
 
 def test_missing_or_garbled_figures_fail():
     values = figures(ideal(), (0, 63))
-    for key in ("t3_c0_r0", "r_ohm_c59", "v_trip_c63_r0"):
+    for key in ("t3_c0_r0", "r_ohm_c59", "v_trip_c63"):
         broken = dict(values)
         del broken[key]
         with pytest.raises(fit.FitError):
@@ -122,3 +122,19 @@ def test_deck_needs_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
         blocks.dc_deck([0, 63], 1.2, 27)
+
+
+# NGSPICE RUNNER
+
+def test_figures_read_numbers_only():
+    values = ngspice.figures("a = 1.5\nb = nan\nc = fast\n  d = -2e-9\na = 3\n")
+    assert values["a"] == 3 and values["d"] == -2e-9 and math.isnan(values["b"]) and "c" not in values
+
+
+def test_simulate_reads_a_deck_and_fails_on_an_error(tmp_path):
+    divider = "V1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n"
+    values, _ = ngspice.simulate(f"* ok\n{divider}.control\nop\necho \"x = $&v(b)\"\n.endc\n.end\n",
+                                 "ok", tmp_path)
+    assert values == {"x": 0.75} and (tmp_path / "ok.log").is_file()
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.simulate(f"* bad\n{divider}.control\nnotacommand 1\n.endc\n.end\n", "bad", tmp_path)

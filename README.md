@@ -242,7 +242,8 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, as the machine has them.
     spice/      the cells (fc_*.spice), the top level fc_osc.spice, wire/ (estimated wire loads)
     layout/     one KLayout script a drawn cell, common.py (rows, channel), png.py (pictures)
     model/      the Python model: oscillator.py (equations), blocks.py (block benches), fit.py,
-                search.py (the search of fc_trim_search), jitter.py
+                search.py (the search of fc_trim_search), jitter.py, ngspice.py (one batch run,
+                for the benches too)
     rtl/ tb/    fc_trim_search.sv, its case bench and its reset test
     flow/       the ORFS configuration and constraints of fc_trim_search
     benches/    one deck or command a bench; window.py runs one oscillator window

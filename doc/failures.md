@@ -373,3 +373,39 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 - **Fix:** the windows of the trim and power benches and the model's half-period bench run at
   50 ps (within 0.002 % of 20 ps). The drift bench keeps 200 ps, since its figure is a
   ratio of periods at one step.
+
+## fc_trim_search: a new start cut the gate short
+
+- **Seen:** in the logic bench's case of a 1 MHz oscillator (slower than the 4 MHz reference),
+  a start pulse in the first cycle of an open window ended that window's gate after 250 ns.
+  The oscillator side never saw it, and the search timed out with error set.
+- **Cause:** a start closed the gate at once, before the oscillator side had acknowledged
+  it.
+- **Fix:** the gate stays open until the acknowledge has risen, and a new search waits for
+  the handshake to finish before it opens its first gate (bench logic, 0 failed checks in
+  the CI run).
+
+## Flow: one routing violation kept the router busy, and a fanout count crashed
+
+- **Seen:** detailed routing of fc_trim_search spent about 2 minutes on one Metal3 spacing
+  violation between osc_clk's pin on the left edge and a VDD via stack (route 306 s of a
+  394 s run). Separately, `sta::max_fanout_violation_count` crashed openroad (signal 11) in a
+  fresh session.
+- **Cause:** the pins on the left and right edges sit beside the stacks where each row's
+  Metal1 rail meets the ring. The fanout count needs a fanout check to have run first in
+  the session.
+- **Fix:** pins kept off the left and right edges (`PLACE_PINS_ARGS`), after which routing
+  ended clean at its fourth iteration. `flow/final_checks.tcl` runs `report_check_types
+  -max_fanout` before counting, and a crash still fails the bench (exit 139).
+
+## Jitter: the comparator's bandwidth taken at node C
+
+- **Seen:** the first jitter bench integrated the comparator's input noise up to three times
+  node C's bandwidth at the static trip. That bandwidth was 37 MHz at code 32 but 18 MHz at
+  code 39 (tt), so the figure moved with the exact operating point and came out low.
+- **Cause:** at the static trip node C sits on a steep part of its curve, and its pole moves
+  with the operating point.
+- **Fix:** the noise is integrated up to the noise bandwidth of the input stage (π/2 times the
+  −3 dB bandwidth from the input to node A), and the bench prints the mean over a window of
+  the comparator's delay beside it as a cross-check. The two noise figures agree within 8 %
+  at the three corners (bench jitter, vn_cmp_uv and vn_cmp_window_uv, CI run of 3bd6720).
