@@ -46,7 +46,8 @@ From one `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 638df
 test`, `signoff run` of each configuration, 27.5 minutes on 8 cores). Every configuration
 ends **SIGNOFF PASS**, and every planted fault is caught. A second clean-clone run, of
 commit 3bd6720 (the datasheet, these documents and the Makefile's datasheet target on top),
-gave the same figures and verdicts in 24.6 minutes. The datasheet has every row at
+gave the same figures and verdicts in 24.6 minutes, and a third, of commit aafc7aa (one
+ngspice runner for the benches and the model), again the same in 23.7 minutes. The datasheet has every row at
 every corner, with its view, and the main curves. The worst case over the three corners
 (tt, slow_cold, fast_hot) and, for the mismatch rows, over 20 samples at each:
 
