@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import LinearOscillator  # noqa: E402
 from model.search import nearest_code  # noqa: E402
 
 RTL = ROOT / "rtl" / "fc_trim_search.sv"
@@ -57,7 +57,7 @@ def lint(folder):
 def load_cases():
     with open(CASES, "rb") as f:
         spec = tomllib.load(f)
-    sets = {name: Oscillator(s["r_all_on"], tuple(s["segments"]), s["c_eff"], s["td"])
+    sets = {name: LinearOscillator(s["r_all_on"], tuple(s["segments"]), s["c_eff"], s["td"])
             for name, s in spec["sets"].items()}
     cases = spec["cases"]
     for case in cases:

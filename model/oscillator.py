@@ -33,7 +33,9 @@ def resistance(code, r_all_on, segments):
 
 
 @dataclass(frozen=True)
-class Oscillator:
+class LinearOscillator:
+    """The first-order form T = 2 (R(code) C_eff + td): test shapes and fitted curves."""
+
     r_all_on: float          # R at code 63, every segment bypassed
     segments: tuple          # added resistance of segment 0..5 when its bit is 0
     c_eff: float             # 32 MHz range
@@ -64,3 +66,6 @@ class Oscillator:
 
     def frequency(self, code, low=False):
         return 1 / self.period(code, low)
+
+
+Oscillator = LinearOscillator

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import LinearOscillator  # noqa: E402
 from model.search import nearest_code  # noqa: E402
 
 
@@ -161,7 +161,7 @@ def test_every_target_of_a_sweep(curve):
 
 
 def test_frequency_of_the_model():
-    osc = Oscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
+    osc = LinearOscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
     code, freq, error, seen = nearest_code(osc.frequency, 32e6)
     assert code == 39 and not error and freq == osc.frequency(39)
     assert abs(freq / 32e6 - 1) < 0.004
@@ -201,7 +201,7 @@ def test_curve_falling_at_one_code():
 
 
 def test_code_outside_the_trim_raises_in_the_model():
-    osc = Oscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
+    osc = LinearOscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
     with pytest.raises(ValueError):
         nearest_code(osc.frequency, 32e6, bits=7)
     with pytest.raises(ValueError):

@@ -4,7 +4,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", ".."))
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import LinearOscillator  # noqa: E402
 
 F_REF = 4e6
 WINDOW = 256
@@ -21,10 +21,10 @@ def binary(unit, top=None):
 
 # PARAMETER SETS SHAPED LIKE THE CORNERS
 SHAPED = {
-    "tt": Oscillator(36.7e3, binary(410), 297e-15, 1.8e-9),
-    "slow_cold": Oscillator(40.4e3, binary(451), 319e-15, 2.0e-9),
-    "fast_hot": Oscillator(33.0e3, binary(369), 285e-15, 1.6e-9),
-    "carry": Oscillator(36.7e3, binary(410, 1.025 * 32 * 410), 297e-15, 1.8e-9),
+    "tt": LinearOscillator(36.7e3, binary(410), 297e-15, 1.8e-9),
+    "slow_cold": LinearOscillator(40.4e3, binary(451), 319e-15, 2.0e-9),
+    "fast_hot": LinearOscillator(33.0e3, binary(369), 285e-15, 1.6e-9),
+    "carry": LinearOscillator(36.7e3, binary(410, 1.025 * 32 * 410), 297e-15, 1.8e-9),
 }
 
 
@@ -38,7 +38,7 @@ def whole_counts(code, lower, upper):
     half = [WINDOW / F_REF / (2 * n) for n in (lower, upper)]
     r = [shape.resistance(c) for c in (code, code + 1)]
     c_eff = (half[0] - half[1]) / (r[0] - r[1])
-    return Oscillator(shape.r_all_on, shape.segments, c_eff, half[0] - r[0] * c_eff)
+    return LinearOscillator(shape.r_all_on, shape.segments, c_eff, half[0] - r[0] * c_eff)
 
 
 # PARAMETER SETS WITH WHOLE COUNTS AT TWO CODES
@@ -54,7 +54,7 @@ SETS.update({name: whole_counts(*pair) for name, pair in WHOLE.items()})
 # Each osc_clk edge then takes several reference cycles, so a count read before the
 # handshake has finished, or a gate of one reference cycle, shows.
 SLOW_WINDOW = 4096
-SETS["slow_clock"] = Oscillator(36.7e3, binary(410), 10e-12, 50e-9)
+SETS["slow_clock"] = LinearOscillator(36.7e3, binary(410), 10e-12, 50e-9)
 
 cases = []
 
