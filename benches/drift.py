@@ -1,12 +1,16 @@
 """drift bench: drift over -40..85 C and 1.08..1.32 V at a fixed code, one process corner.
 
 The code is the model's 32 MHz code at 27 C, 1.2 V on the corner's process (the trim bench's
-fit and search); then the code is held and the whole oscillator is simulated at the 3 x 3 grid
-of temperatures and supplies. drift_pct is the largest |f / f(27 C, 1.2 V) - 1| on the grid,
-in %, from the transistors (the row). Beside it, the model's drift at the same code and grid:
-at each point the block benches give R(code), C_eff = t_ramp / R and td = td_cmp + t_path,
-and model_drift_pct is the largest move of 1 / (2 (R C_eff + td)), with the share of each
-part. Exits non-zero when a window or a block bench fails.
+blocks and search); then the code is held and the whole oscillator is simulated at the 3 x 3
+grid of temperatures and supplies. drift_pct is the largest |f / f(27 C, 1.2 V) - 1| on the
+grid, in %, from the transistors (the row). From the same grid: supply_pushing_pct_per_v, the
+largest slope of f over 1.08..1.32 V at any of the three temperatures, and
+accuracy_over_range_pct, the largest |f / 32 MHz - 1| on the grid once the grid is scaled to
+the 27 C, 1.2 V window at the trim bench's 50 ps step (trim error and drift together). Beside
+them, the model's drift at the same code and grid: at each point the block benches at that
+code give the ramp, the comparator and the hand-over path, and model_drift_pct is the largest
+move of their sum, with the share of each part and of R alone. Exits non-zero when a window or
+a block bench fails.
 """
 import os
 import sys
@@ -16,8 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from model import blocks, fit  # noqa: E402
-from model.search import nearest_code  # noqa: E402
-from trim import TARGET_MHZ, fitted  # noqa: E402
+from trim import TARGET_MHZ, fitted, search  # noqa: E402
 from window import window  # noqa: E402
 
 TEMPS = (-40, 27, 85)
@@ -41,16 +44,46 @@ def largest_move(freqs, nominal):
     return max(abs(100 * (f / f0 - 1)) for f in freqs.values())
 
 
+def pushing(freqs, nominal):
+    """The largest |df/dV| / f(nominal) over the supplies at any one temperature, in %/V."""
+    f0 = freqs[nominal]
+    if not f0 > 0:
+        raise ValueError(f"frequency {f0} at {nominal} is not positive")
+    slopes = []
+    for temp in sorted({t for t, _ in freqs}):
+        row = sorted((vdd, f) for (t, vdd), f in freqs.items() if t == temp)
+        if len(row) < 2:
+            raise ValueError(f"fewer than two supplies at {temp} C")
+        (v_lo, f_lo), (v_hi, f_hi) = row[0], row[-1]
+        slopes.append(abs(100 * (f_hi - f_lo) / (v_hi - v_lo) / f0))
+    return max(slopes)
+
+
+def worst_error(freqs, nominal, f_nominal, target):
+    """The largest |f / target - 1| in %, with the grid scaled so that its nominal point is
+    f_nominal."""
+    f0 = freqs[nominal]
+    if not (f0 > 0 and f_nominal > 0 and target > 0):
+        raise ValueError("frequencies and target must be positive")
+    return max(abs(100 * (f * f_nominal / f0 / target - 1)) for f in freqs.values())
+
+
+def model_parts(code, vdd, temp, name):
+    """The model at one grid point from the block benches at the code: (R, BlockPoint)."""
+    osc, _ = fitted(vdd, temp, name=name, codes=(code,))
+    return osc.resistance(code), osc.high[0]
+
+
 def main():
     temp0, vdd0 = NOMINAL
     osc, _ = fitted(vdd0, temp0, name="drift_model")
-    code, _, error, _ = nearest_code(lambda c: osc.frequency(c) / 1e6, TARGET_MHZ)
+    code, _, error, _ = search(osc)
     print(f"code = {code}")
     print(f"search_error = {int(error)}")
 
     # TRANSISTORS AND MODEL AT THE SAME CODE
     # Two ngspice runs at a time, one thread each: the grid's windows and block runs are
-    # independent of each other.
+    # independent of each other (a block run holds two at once for a while).
     grid = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
 
     def transistors(point):
@@ -59,40 +92,45 @@ def main():
 
     def model(point):
         temp, vdd = point
-        values = blocks.run([code], vdd, temp, name=f"drift_blocks_{tag(temp, vdd)}")
-        r, half = fit.at_code(values, code)
-        return r, half.t_ramp / r, half.td_cmp + half.t_path
+        return model_parts(code, vdd, temp, f"drift_blocks_{tag(temp, vdd)}")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
+        nominal_run = pool.submit(window, code, vdd0, temp0, name="drift_nominal")
         freq_runs = [pool.submit(transistors, point) for point in grid]
         part_runs = [pool.submit(model, point) for point in grid]
         freqs = {point: run.result() for point, run in zip(grid, freq_runs)}
         parts = {point: run.result() for point, run in zip(grid, part_runs)}
+        f_nominal = nominal_run.result()["freq_mhz"]
 
     f0 = freqs[NOMINAL]
     print(f"f0_mhz = {f0:.5f}")
+    print(f"f0_fine_step_mhz = {f_nominal:.5f}")
     for (temp, vdd), f in freqs.items():
         print(f"freq_{tag(temp, vdd)}_mhz = {f:.5f}")
 
-    r0, c0, td0 = parts[NOMINAL]
-    model_f0 = 1 / (2 * (r0 * c0 + td0))
-    model_freqs = {}
-    for (temp, vdd), (r, c, td) in parts.items():
-        f = 1 / (2 * (r * c + td))
-        dev = 100 * (f / model_f0 - 1)
-        model_freqs[temp, vdd] = f
-        share_r = -100 * (r - r0) * c0 / (r0 * c0 + td0)
-        share_c = -100 * r0 * (c - c0) / (r0 * c0 + td0)
-        share_td = -100 * (td - td0) / (r0 * c0 + td0)
-        print(f"model_drift_{tag(temp, vdd)}_pct = {dev:.4f}")
-        print(f"model_share_r_{tag(temp, vdd)}_pct = {share_r:.4f}")
-        print(f"model_share_c_eff_{tag(temp, vdd)}_pct = {share_c:.4f}")
-        print(f"model_share_td_{tag(temp, vdd)}_pct = {share_td:.4f}")
+    def half(p):
+        return p.t_ramp + p.td_cmp + (p.t_path_a + p.t_path_b) / 2
 
-    worst = largest_move(freqs, NOMINAL)
-    print(f"model_f0_mhz = {model_f0 / 1e6:.5f}")
+    r0, p0 = parts[NOMINAL]
+    h0 = half(p0)
+    model_freqs = {}
+    for point, (r, p) in parts.items():
+        model_freqs[point] = 1 / (2 * half(p))
+        shares = {
+            "r": -(r / r0 - 1) * p0.t_ramp,
+            "ramp": -(p.t_ramp - p0.t_ramp),
+            "cmp": -(p.td_cmp - p0.td_cmp),
+            "path": -(half(p) - p.t_ramp - p.td_cmp - (h0 - p0.t_ramp - p0.td_cmp)),
+        }
+        print(f"model_drift_{tag(*point)}_pct = {100 * (h0 / half(p) - 1):.4f}")
+        for name, share in shares.items():
+            print(f"model_share_{name}_{tag(*point)}_pct = {100 * share / h0:.4f}")
+
+    print(f"model_f0_mhz = {model_freqs[NOMINAL] / 1e6:.5f}")
     print(f"model_drift_pct = {largest_move(model_freqs, NOMINAL):.4f}")
-    print(f"drift_pct = {worst:.4f}")
+    print(f"supply_pushing_pct_per_v = {pushing(freqs, NOMINAL):.4f}")
+    print(f"accuracy_over_range_pct = {worst_error(freqs, NOMINAL, f_nominal, TARGET_MHZ):.4f}")
+    print(f"drift_pct = {largest_move(freqs, NOMINAL):.4f}")
 
 
 if __name__ == "__main__":

@@ -357,10 +357,9 @@ def jitter_at(code, folder):
 
 def model_code():
     """The corner's 32 MHz code, from the model's fit and search as in the trim bench."""
-    from model.search import nearest_code
-    from trim import TARGET_MHZ, fitted
+    from trim import fitted, search
     osc, _ = fitted(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), name="jitter_model")
-    return nearest_code(lambda c: osc.frequency(c) / 1e6, TARGET_MHZ)[0]
+    return search(osc)[0]
 
 
 def main():

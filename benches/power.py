@@ -13,7 +13,8 @@ from trim import TARGET_MHZ, trimmed  # noqa: E402
 
 
 def main():
-    code, run, _, error, seen = trimmed("power")
+    code, runs, _, error, _ = trimmed("power")
+    run = runs[code]
     print(f"code = {code}")
     print(f"freq_mhz = {run['freq_mhz']:.5f}")
     print(f"idd_ua = {run['idd_ua']:.3f}")

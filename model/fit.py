@@ -1,16 +1,14 @@
 """The model's parameters from the block benches' figures (model/blocks.py).
 
-R(code) comes from the rdac bench's segments. C_eff and td are the slope and intercept of the
-half-period against R through the two fitted codes of the half-period bench, so the
-half-period's own bends between them (V(RTOP) moving with IB, the comparator's delay moving
-with the slope) are left to the model's error. The parts of each fitted half-period are kept
-beside it: the ramp to the static trip, the comparator's delay, the path through fc_rdly and
-the latch, the trip against V(RTOP) (MN3 against MN1) and the ramp mirror's ratio.
+Nothing is fitted through the oscillator: R(code) comes from fc_rdac's segments, and at each
+measured code the half-period is the sum of what fc_ramp, fc_cmp, fc_rdly and fc_latch gave on
+their own benches. The bias and trip figures are kept beside them, so that the first-order
+ramp C_ramp * V_trip / I_ramp can be set against the measured one.
 """
 import math
 from dataclasses import dataclass
 
-from model.oscillator import BITS, TOP_CODE, Oscillator, resistance
+from model.oscillator import BITS, TOP_CODE, BlockPoint, Oscillator, first_order_ramp
 
 
 class FitError(ValueError):
@@ -24,20 +22,22 @@ def _get(values, key):
     return value
 
 
+def _span(values, tag, start, end, what):
+    t0, t1 = _get(values, f"{start}_{tag}"), _get(values, f"{end}_{tag}")
+    if not 0 < t0 < t1:
+        raise FitError(f"{what} {tag}: edges out of order or missing ({t0}, {t1})")
+    return t1 - t0
+
+
 @dataclass(frozen=True)
-class HalfPeriod:
-    """One fitted half-period and its parts (seconds, volts, amperes, farads)."""
+class Bias:
+    """The dc bench at one code (volts, amperes, farads)."""
     code: int
-    low: bool
-    t_half: float
-    t_ramp: float
-    td_cmp: float
-    t_rdly: float
-    t_path: float
     v_rtop: float
     ib: float
     v_trip: float
     i_ramp: float
+    c_ramp: float
 
     @property
     def trip_ratio(self):
@@ -48,29 +48,30 @@ class HalfPeriod:
         return self.i_ramp / self.ib
 
     @property
-    def c_ramp(self):
-        """Charge into the ramp node up to the trip, over the trip voltage."""
-        return self.i_ramp * self.t_ramp / self.v_trip
-
-    @property
-    def slope(self):
-        """Ramp slope at the trip, V/s, taken as the mean over the ramp."""
-        return self.v_trip / self.t_ramp
+    def first_order_ramp(self):
+        return first_order_ramp(self.c_ramp, self.v_trip, 0.0, self.i_ramp)
 
 
-def half_period(values, code, low=False):
+def bias(values, code):
+    figures = [_get(values, f"{key}_c{code}") for key in ("v_rtop", "ib", "v_trip", "i_ramp")]
+    c_ramp = _get(values, "c_ramp")
+    if min(figures) <= 0 or c_ramp <= 0:
+        raise FitError(f"dc bench at code {code}: V(RTOP), IB, trip, ramp current or C_ramp not positive")
+    return Bias(code, *figures, c_ramp)
+
+
+def point(values, code, low=False):
+    """The BlockPoint of one code and range from the ramp, cmp and latch benches."""
     tag = f"c{code}_r{int(low)}"
-    t0, t1, t2, t2b, t3 = (_get(values, f"{edge}_{tag}") for edge in ("t0", "t1", "t2", "t2b", "t3"))
-    if not 0 < t0 < t1 < t2 < t2b < t3:
-        raise FitError(f"half-period {tag}: edges out of order or missing ({t0}, {t1}, {t2}, {t2b}, {t3})")
-    # the bias and the static trip do not depend on the range
-    v_trip = _get(values, f"v_trip_c{code}")
-    i_ramp = _get(values, f"i_ramp_{tag}")
-    ib = _get(values, f"ib_c{code}")
-    if not (v_trip > 0 and i_ramp > 0 and ib > 0):
-        raise FitError(f"half-period {tag}: trip, ramp current or IB not positive")
-    return HalfPeriod(code, low, t3 - t0, t1 - t0, t2 - t1, t2b - t2, t3 - t2,
-                      _get(values, f"v_rtop_c{code}"), ib, v_trip, i_ramp)
+    try:
+        return BlockPoint(
+            code,
+            t_ramp=_span(values, tag, "ramp_t0", "ramp_t1", "ramp"),
+            td_cmp=_span(values, tag, "cmp_tx", "cmp_tc", "comparator"),
+            t_path_a=_span(values, tag, "latch_ra", "latch_rc", "hand-over A"),
+            t_path_b=_span(values, tag, "latch_sa", "latch_sc", "hand-over B"))
+    except ValueError as failure:
+        raise FitError(str(failure)) from failure
 
 
 def segments(values):
@@ -82,36 +83,13 @@ def segments(values):
     return r63, segs
 
 
-def _line(halves, r63, segs):
-    lo, hi = halves
-    r_lo, r_hi = resistance(lo.code, r63, segs), resistance(hi.code, r63, segs)
-    if r_hi == r_lo:
-        raise FitError("the two fitted codes have the same R")
-    c_eff = (hi.t_half - lo.t_half) / (r_hi - r_lo)
-    return c_eff, lo.t_half - r_lo * c_eff
-
-
-def fit(values, codes, low=False):
-    """Oscillator and the fitted half-periods {(code, low): HalfPeriod} from one block run."""
-    if len(codes) != 2:
-        raise FitError(f"two fitted codes needed, not {codes}")
+def fit(values, codes, ranges=(0,)):
+    """The Oscillator from one block run at the given codes and ranges, and the dc figures
+    {code: Bias}."""
+    if not codes or len(set(codes)) != len(codes):
+        raise FitError(f"codes {codes}: at least one, each once")
     r63, segs = segments(values)
-    halves = {(code, False): half_period(values, code) for code in codes}
-    c_eff, td = _line([halves[(code, False)] for code in codes], r63, segs)
-    extra = {}
-    if low:
-        for code in codes:
-            halves[(code, True)] = half_period(values, code, low=True)
-        c_low, td_low_all = _line([halves[(code, True)] for code in codes], r63, segs)
-        t_replica = sum(halves[(c, True)].t_rdly - halves[(c, False)].t_rdly for c in codes) / len(codes)
-        extra = {"c_eff_low": c_low, "td_low": td_low_all - t_replica, "t_replica": t_replica}
-    return Oscillator(r63, segs, c_eff, td, **extra), halves
-
-
-def at_code(values, code, low=False):
-    """R(code) from the segments and the measured half-period at one code: (R, HalfPeriod).
-
-    At a single code the half-period splits as R * C_eff + td with C_eff = t_ramp / R and
-    td = td_cmp + t_path, so a drift over temperature and supply can be laid on its parts.
-    """
-    return resistance(code, *segments(values)), half_period(values, code, low)
+    points = {low: tuple(point(values, code, low) for code in codes) for low in ranges}
+    if 0 not in points:
+        raise FitError("the 32 MHz range was not measured")
+    return Oscillator(r63, segs, points[0], points.get(1, ())), {code: bias(values, code) for code in codes}

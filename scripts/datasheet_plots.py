@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.oscillator import Oscillator  # noqa: E402
+from model.oscillator import BlockPoint, Oscillator  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "k", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -40,13 +40,18 @@ def need(values, key, path):
 
 
 def oscillator(values, path, low=False):
+    """The model as the bench printed it: R63, the segments and the blocks' figures."""
     get = lambda key: need(values, key, path)  # noqa: E731
-    extra = {}
-    if low:
-        extra = {"c_eff_low": get("c_eff_low_ff") * 1e-15, "td_low": get("td_low_ns") * 1e-9,
-                 "t_replica": get("t_replica_ns") * 1e-9}
+
+    def points(prefix):
+        codes = sorted(int(m.group(1)) for key in values for m in [re.fullmatch(prefix + r"ramp_c(\d+)_ns", key)] if m)
+        if not codes:
+            sys.exit(f"no {prefix}ramp figures in {path}")
+        return tuple(BlockPoint(c, *(get(f"{prefix}{name}_c{c}_ns") * 1e-9
+                                     for name in ("ramp", "td_cmp", "path_a", "path_b"))) for c in codes)
+
     return Oscillator(get("r63_ohm"), tuple(get(f"segment{b}_ohm") for b in range(6)),
-                      get("c_eff_ff") * 1e-15, get("td_ns") * 1e-9, **extra)
+                      points(""), points("low_") if low else ())
 
 
 def tag(temp, vdd):

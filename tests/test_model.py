@@ -7,29 +7,60 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import blocks, fit, ngspice  # noqa: E402
-from model.oscillator import Oscillator, code_bits  # noqa: E402
+from model.oscillator import (BlockPoint, LinearOscillator, Oscillator, code_bits,  # noqa: E402
+                              first_order_ramp, interpolate, resistance)
 
 SEGMENTS = (400.0, 800.0, 1600.0, 3200.0, 6400.0, 12800.0)
+C_EFF, T_CMP, T_PATH_A, T_PATH_B = 300e-15, 2.0e-9, 0.28e-9, 0.26e-9
 
 
-def ideal(c_eff=300e-15, td=1.5e-9):
-    return Oscillator(37e3, SEGMENTS, c_eff=c_eff, td=td)
+def point(code, c_eff=C_EFF, scale=1.0):
+    """An ideal block point: the ramp R * C_eff, the delays fixed."""
+    r = resistance(code, 37e3, SEGMENTS)
+    return BlockPoint(code, r * c_eff, scale * T_CMP, scale * T_PATH_A, scale * T_PATH_B)
+
+
+def ideal(codes=(0, 32, 63)):
+    return Oscillator(37e3, SEGMENTS, tuple(point(c) for c in codes))
 
 
 # EQUATIONS
 
-def test_period_of_an_ideal_rc():
-    # code 0: R = 37 k + 25.2 k = 62.2 k; T = 2 (62.2 k * 300 fF + 1.5 ns) = 40.32 ns
+def test_period_of_ideal_parts():
+    # code 0: R = 37 k + 25.2 k = 62.2 k; T = 2 (62.2 k * 300 fF + 2 ns) + 0.28 + 0.26 ns = 41.86 ns
     osc = ideal()
     assert osc.resistance(0) == pytest.approx(62.2e3, rel=1e-12)
-    assert osc.period(0) == pytest.approx(40.32e-9, rel=1e-4)
-    assert osc.frequency(63) == pytest.approx(1 / (2 * (37e3 * 300e-15 + 1.5e-9)), rel=1e-4)
+    assert osc.period(0) == pytest.approx(41.86e-9, rel=1e-4)
+    assert osc.half_period(0) == pytest.approx(20.93e-9, rel=1e-4)
+    # between the measured codes the ideal parts are read back exactly (ramp linear in R)
+    for code in (5, 19, 39, 58):
+        r = osc.resistance(code)
+        assert osc.period(code) == pytest.approx(2 * (r * C_EFF + T_CMP) + T_PATH_A + T_PATH_B, rel=1e-4)
 
 
-def test_td_adds_and_segments_subtract_with_set_bits():
-    osc = ideal()
-    assert osc.period(10) > osc.period(11)  # a set bit shorts its segment: higher frequency
-    assert ideal(td=2e-9).period(5) - ideal(td=1e-9).period(5) == pytest.approx(2e-9, rel=1e-9)
+def test_each_part_counts_once_with_its_sign():
+    base = ideal().period(20)
+    for name, share in (("t_ramp", 2), ("td_cmp", 2), ("t_path_a", 1), ("t_path_b", 1)):
+        points = []
+        for code in (0, 32, 63):
+            p = point(code)
+            points.append(BlockPoint(**{**p.__dict__, name: getattr(p, name) + 1e-9}))
+        grown = Oscillator(37e3, SEGMENTS, tuple(points)).period(20)
+        assert grown - base == pytest.approx(share * 1e-9, rel=1e-6), name
+
+
+def test_delays_read_in_inverse_resistance():
+    # a delay proportional to 1/R is read exactly between three codes
+    points = tuple(BlockPoint(c, 1e-8, 1e-4 / resistance(c, 37e3, SEGMENTS), 1e-10, 1e-10) for c in (0, 32, 63))
+    osc = Oscillator(37e3, SEGMENTS, points)
+    assert osc.parts(45)[1] == pytest.approx(1e-4 / osc.resistance(45), rel=1e-3)
+    assert interpolate([(1.0, 2.0), (3.0, 4.0)], 2.0) == pytest.approx(3.0)
+    assert interpolate([(1.0, 1.0), (2.0, 4.0), (3.0, 9.0)], 4.0) == pytest.approx(16.0)
+
+
+def test_one_code_gives_its_own_figures():
+    osc = ideal(codes=(39,))
+    assert osc.period(39) == pytest.approx(2 * (point(39).t_ramp + T_CMP) + T_PATH_A + T_PATH_B, rel=1e-12)
 
 
 def test_bits_msb_first_and_range_checked():
@@ -37,70 +68,85 @@ def test_bits_msb_first_and_range_checked():
     with pytest.raises(ValueError):
         code_bits(64)
     with pytest.raises(ValueError):
-        Oscillator(37e3, SEGMENTS[:5], 300e-15, 1e-9)
+        Oscillator(37e3, SEGMENTS[:5], (point(0),))
     with pytest.raises(ValueError):
-        ideal().period(3, low=True)  # the low range was not fitted
+        ideal().period(3, low=True)  # the low range was not measured
+    with pytest.raises(ValueError):
+        Oscillator(37e3, SEGMENTS, (point(0), point(0)))
+    with pytest.raises(ValueError):
+        BlockPoint(0, 1e-8, -1e-9, 1e-10, 1e-10)
 
 
-# FIT FROM BLOCK-BENCH FIGURES
+def test_first_order_ramp():
+    # 300 fF from 3 mV to 443 mV at 10 uA: 13.2 ns
+    assert first_order_ramp(300e-15, 0.443, 0.003, 10e-6) == pytest.approx(13.2e-9, rel=1e-9)
 
-def figures(osc, codes, start=30e-9, ramp_share=0.85):
-    """Block-bench figures of an ideal oscillator: the edges of each half-period."""
-    values = {"r_ohm_c63": osc.r_all_on}
+
+def test_linear_form_of_the_test_shapes():
+    shape = LinearOscillator(37e3, SEGMENTS, 300e-15, 1.5e-9)
+    assert shape.period(0) == pytest.approx(2 * (62.2e3 * 300e-15 + 1.5e-9), rel=1e-12)
+
+
+# BLOCKS FROM BENCH FIGURES
+
+def figures(osc, codes, ranges=(0,), start=30e-9):
+    """Block-bench figures of an oscillator: the edges each bench measures, and the dc bench."""
+    values = {"r_ohm_c63": osc.r_all_on, "c_ramp": 295e-15}
     for bit, seg in enumerate(osc.segments):
         values[f"r_ohm_c{63 & ~(1 << bit)}"] = osc.r_all_on + seg
     for code in codes:
-        tag = f"c{code}_r0"
-        half = osc.half_period(code)
-        t_ramp = osc.resistance(code) * osc.c_eff * ramp_share
-        values.update({
-            f"t0_{tag}": start, f"t1_{tag}": start + t_ramp, f"t2_{tag}": start + half - 0.4e-9,
-            f"t2b_{tag}": start + half - 0.25e-9, f"t3_{tag}": start + half,
-            f"v_rtop_c{code}": 0.47, f"ib_c{code}": 0.47 / osc.resistance(code), f"v_trip_c{code}": 0.44,
-            f"i_ramp_{tag}": 0.47 / osc.resistance(code)})
+        r = osc.resistance(code)
+        values.update({f"v_rtop_c{code}": 0.47, f"ib_c{code}": 0.47 / r, f"v_trip_c{code}": 0.44,
+                       f"i_ramp_c{code}": 1.001 * 0.47 / r})
+        for low in ranges:
+            tag = f"c{code}_r{low}"
+            t_ramp, td_cmp, path_a, path_b = osc.parts(code, bool(low))
+            values.update({
+                f"ramp_t0_{tag}": start, f"ramp_t1_{tag}": start + t_ramp,
+                f"cmp_tx_{tag}": start, f"cmp_tc_{tag}": start + td_cmp,
+                f"latch_ra_{tag}": start, f"latch_rb_{tag}": start + 0.1e-9, f"latch_rc_{tag}": start + path_a,
+                f"latch_sa_{tag}": start + 50e-9, f"latch_sb_{tag}": start + 50.1e-9,
+                f"latch_sc_{tag}": start + 50e-9 + path_b})
     return values
 
 
-@pytest.mark.parametrize("codes", [(0, 63), (63, 0), (7, 50)])
-def test_fit_recovers_c_eff_and_td(codes):
-    truth = ideal(c_eff=321e-15, td=0.73e-9)
-    osc, halves = fit.fit(figures(truth, codes), codes)
-    assert osc.c_eff == pytest.approx(321e-15, rel=1e-4)
-    assert osc.td == pytest.approx(0.73e-9, rel=1e-4)
+@pytest.mark.parametrize("codes", [(0, 32, 63), (63, 0, 32), (7, 50)])
+def test_fit_composes_the_blocks(codes):
+    truth = ideal()
+    osc, dc = fit.fit(figures(truth, codes), codes)
     assert osc.segments == pytest.approx(SEGMENTS, rel=1e-9)
+    for code in codes:
+        assert osc.frequency(code) == pytest.approx(truth.frequency(code), rel=1e-9)
     for code in (0, 19, 39, 58, 63):
         assert osc.frequency(code) == pytest.approx(truth.frequency(code), rel=1e-4)
-    assert set(halves) == {(codes[0], False), (codes[1], False)}
+    assert dc[codes[0]].mirror_ratio == pytest.approx(1.001)
+    assert dc[codes[0]].trip_ratio == pytest.approx(0.44 / 0.47)
 
 
-def test_parts_of_a_half_period():
-    truth = ideal()
-    values = figures(truth, (0, 63))
-    r, half = fit.at_code(values, 0)
-    assert r == pytest.approx(62.2e3)
-    assert half.t_ramp / r == pytest.approx(0.85 * 300e-15, rel=1e-9)
-    assert r * half.t_ramp / r + half.td_cmp + half.t_path == pytest.approx(truth.half_period(0), rel=1e-9)
-    assert half.c_ramp == pytest.approx((0.47 / r) * half.t_ramp / 0.44, rel=1e-9)
-    assert half.trip_ratio == pytest.approx(0.44 / 0.47)
+def test_both_ranges():
+    truth = Oscillator(37e3, SEGMENTS, tuple(point(c) for c in (0, 63)),
+                       tuple(point(c, c_eff=4 * C_EFF, scale=3.0) for c in (0, 63)))
+    osc, _ = fit.fit(figures(truth, (0, 63), ranges=(0, 1)), (0, 63), ranges=(0, 1))
+    assert osc.period(20, low=True) == pytest.approx(truth.period(20, low=True), rel=1e-9)
+    r = osc.resistance(20)
+    assert osc.period(20, low=True) == pytest.approx(2 * (4 * r * C_EFF + 3 * T_CMP) + 3 * (T_PATH_A + T_PATH_B), rel=1e-9)
 
 
 def test_missing_or_garbled_figures_fail():
     values = figures(ideal(), (0, 63))
-    for key in ("t3_c0_r0", "r_ohm_c59", "v_trip_c63"):
+    for key in ("ramp_t1_c0_r0", "r_ohm_c59", "v_trip_c63", "cmp_tc_c63_r0", "latch_sc_c0_r0", "c_ramp"):
         broken = dict(values)
         del broken[key]
         with pytest.raises(fit.FitError):
             fit.fit(broken, (0, 63))
-    broken = dict(values, t1_c0_r0=math.nan)
-    with pytest.raises(fit.FitError):
-        fit.fit(broken, (0, 63))
-    broken = dict(values, t2_c63_r0=values["t0_c63_r0"] - 1e-9)  # an edge before the release
-    with pytest.raises(fit.FitError):
-        fit.fit(broken, (0, 63))
+    for key, value in (("ramp_t1_c0_r0", math.nan), ("cmp_tc_c0_r0", 29e-9), ("latch_rc_c63_r0", -1.0),
+                       ("i_ramp_c0", 0.0)):
+        with pytest.raises(fit.FitError):
+            fit.fit(dict(values, **{key: value}), (0, 63))
     with pytest.raises(fit.FitError):
         fit.fit(values, (0, 0))
     with pytest.raises(fit.FitError):
-        fit.fit(values, (0,))
+        fit.fit(values, ())
 
 
 # BLOCK DECKS
@@ -108,6 +154,12 @@ def test_missing_or_garbled_figures_fail():
 def test_wire_loads_come_from_the_top_level():
     loads = dict((net.upper(), value) for _, net, value in blocks.wire_loads())
     assert loads["VBP"] == "15f" and loads["RSTA"] == "6f" and len(loads) == 18
+
+
+def test_loads_on_named_nets_only():
+    text = blocks.loads_on({"RSTA": "rst", "VBP": "vbp"})
+    assert "CWRSTA_rst rst 0 6f" in text and "CWVBP_vbp vbp 0 15f" in text
+    assert len(text.splitlines()) == 2
 
 
 def test_segment_codes_and_trim_sources():

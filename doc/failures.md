@@ -52,7 +52,8 @@ name the run that made them (configuration, bench, corner).
 - **Fix (partial):** a current-mode first node: the excess of IB over I3 flows into a
   diode (MND), and a 2:1 mirror (MN5) compares it against a current into the second node;
   the first node moves only a few tens of millivolts. td30 = 1.70 ns (tt). Still over the
-  budget: on the pending list.
+  budget at the time. Later the PTAT trip offset (below) made the delay's drift, not its
+  length, the figure that counts, and the drift row is met.
 
 ## fc_cmp: a plain diode load shifted the trip point
 
@@ -78,8 +79,9 @@ name the run that made them (configuration, bench, corner).
 - **Cause:** each of the three stages drove the next one's full gate load symmetrically,
   although in a hand-over only one edge of each stage is on the path.
 - **Fix:** each stage skewed towards its hand-over edge, weak keepers, wide static stack
-  devices at the rail: 0.112 / 0.171 / 0.081 ns at tt / slow_cold / fast_hot (the
-  slow_cold figure is over 0.15 ns and is part of the td miss on the pending list).
+  devices at the rail: 0.112 / 0.171 / 0.081 ns at tt / slow_cold / fast_hot. The
+  slow_cold figure was over the 0.15 ns then aimed for. The drawn latch's own row now
+  holds 0.25 ns (configuration fc_latch), and it is met.
 
 ## fc_latch: the EN preset through the keeper was slow
 
@@ -91,20 +93,22 @@ name the run that made them (configuration, bench, corner).
 
 - **Seen:** the bench stopped on 'timestep too small' at a stimulus corner (fast_hot,
   85 C, 1.2 V).
-- **Cause:** the ideal delay lines that model the comparators' recovery set breakpoints of
-  their own at every stimulus corner.
-- **Fix:** the lines' rel/abs breakpoint tolerances loosened (benches/latch_handover.sp);
-  the circuit is unchanged.
+- **Cause:** the ideal delay lines that then modelled the comparators' recovery set
+  breakpoints of their own at every stimulus corner.
+- **Fix:** the lines' rel/abs breakpoint tolerances loosened; the circuit was unchanged.
+  The bench has since been rebuilt on the whole oscillator (the latch between its real
+  comparators), so the lines are gone.
 
 ## fc_ramp: the 8 MHz bank was too small
 
 - **Seen:** low-range ratio error about -10 % with a bank of 3·CRAMP (bench range, tt).
 - **Cause:** the ramp node carries about 63 fF besides CRAMP (MN3's gate, the reset
   switch and bank switch junctions, the bank's bottom plate): the bank must be three
-  times C_eff, not CRAMP (architecture, the 8 MHz ratio budget).
+  times C_eff, not CRAMP (C_eff is the whole ramp node's capacitance as the ramp current
+  sees it up to the trip).
 - **Fix:** bank of 12 units against 3 (CRAMP 239 fF, C_eff about 302 fF): ratio error
-  +1.34 / +2.12 % at codes 0 / 63 (tt). slow_cold and fast_hot still miss: on the pending
-  list.
+  +1.34 / +2.12 % at codes 0 / 63 (tt). slow_cold and fast_hot still missed then; the
+  replica bank and fc_rdly (below) closed them.
 
 ## Trim span: the slow_cold corner ran off the top of the code range
 
@@ -126,9 +130,10 @@ name the run that made them (configuration, bench, corner).
   slow_cold, 9.25 µA at tt, bench bias_startup): its PMOS sources lose headroom at the
   cold, low supply on slow MOS. That is read from those currents; the slow node was not
   traced.
-- **Fix:** none yet in the circuit; the comparator is a first cut (recovery target 0.3 ns,
-  pending row fc_cmp and the drift row). 3.67 ns is well inside the 15.6 ns half period
-  at 32 MHz, and the startup and powerup benches count full hand-overs at slow_cold.
+- **Fix:** none in that cut of the comparator; 3.67 ns was well inside the 15.6 ns half
+  period at 32 MHz, and the startup and powerup benches counted full hand-overs at
+  slow_cold. The later comparator's reset pull-up MPR brings OUTB back within 1.2 ns at
+  every corner (row cmp_recovery of configuration fc_cmp, ≤ 2 ns).
 
 ## fc_cmp: the delay drift of the first cut, three attempts
 
@@ -197,8 +202,8 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   1.9 ns at the high slope and 2.8 ns at the low one, bench cmp_delay at tt), and the bank
   switch's junction on RAMP has no replica.
 - **Fix:** a correction capacitor CT on the bank, sized to centre the error between slow_cold
-  and fast_hot. The replica hand-over delay of the plan, which would follow the delay over
-  the corners, is not built.
+  and fast_hot. A replica hand-over delay, which would follow the delay over the corners,
+  was not built at this step (it came with fc_rdly, two notes below).
 
 ## fc_rdac: the corners needed more trim range
 
@@ -207,8 +212,10 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   fast_hot (scratch range deck).
 - **Cause:** the shorter delay and the smaller MOS share of C_eff let more of the R and C
   corners through to the period.
-- **Fix:** the trim step from 357 to 410 Ω and the base re-centred: 9.4 and 54.4 codes, and
-  the LSB at slow_cold's code stays under 0.95 % of f.
+- **Fix:** the trim step from 357 to 410 Ω and the base re-centred: 9.4 and 54.4 codes.
+  The step was meant to stay under 0.95 % of f at slow_cold's code, but the model's
+  frequencies give 0.97 % at code 58 and 1.02 % at code 63 there (trim bench, slow_cold):
+  the search's rounding is then up to ±0.51 %, which the trimmed-accuracy row still holds.
 
 ## fc_ramp and fc_rdly: the 8 MHz ratio with a correction capacitor, three attempts
 
@@ -225,7 +232,7 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   barely above threshold at V(RTOP) ≈ 0.48 V, let BANK lag RAMP by 7.3 mV at the trip.
 - **Fix (attempt 3):** fc_rdly starts with a replica of the comparator's output node (IB/8
   into a node, to an inverter's threshold, on only in the 8 MHz range), which follows IB
-  over code, corner and temperature, then twelve inverters for the gate-delay part; CT shrunk
+  over code, corner and temperature, then inverters for the gate-delay part (ten today); CT shrunk
   to the bank switch's junction; the switch widened to 64 µm (lag 3.7 mV at slow_cold,
   code 0, with 32 µm). Scratch copies gave +0.33 / +0.80 % (tt), +0.18 / −0.83 %
   (slow_cold), −0.49 / +0.05 % (fast_hot); the signed-off figures are in the README.
@@ -362,6 +369,37 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   resumed. Ramp A's second half-period is measured. The model then came within 0.07 %
   (tt), 0.09 % (slow_cold) and 0.16 % (fast_hot) of the transistors at the trimmed code
   (bench trim, `signoff sim signoff/fusee_clock.toml trim --corner C`).
+- **Later:** that bench ran the ramps, comparators, hand-over delays and latch together, and
+  the next note replaces it. The ripple it found is kept: the new ramp bench drives both
+  ramps' resets through two hand-overs before it times ramp A.
+
+## Model: fitted through the loop, it agreed with a broken circuit
+
+- **Seen:** the model took C_eff and td as the line through two half-periods of the
+  oscillator with only SB driven, so whatever the ramps, comparators, delays and latch did was
+  absorbed by the fit. Its C_eff (324 fF at tt) was not C_ramp · (V_trip / V_RTOP) / k
+  (278.5 fF from the same run's parts), its td (0.40 ns) was not the comparator's delay
+  (1.9–3.0 ns), and no fault in those four blocks could move model_accuracy.
+- **Cause:** a fit through the loop is an interpolation of the circuit, not a prediction.
+- **Fix:** every figure now comes from a block bench of its own (model/blocks.py): the bias
+  and static trip (dc), the comparator on a copy of the ramp node (cmp), fc_rdly and
+  fc_latch on comparator-like edges (latch), and the two ramps with latch-like resets (ramp),
+  at codes 0, 32 and 63. No bench closes the loop. The half-period is their sum
+  (model/oscillator.py). Against the oscillator's own edges, each part composed within
+  15 ps at tt and slow_cold, codes 0 and 63 (scratch runs of the blocks beside a window that
+  timed every edge of the oscillator): the ramp within 0.01 ns, the comparator 10–14 ps short
+  on its bench, fc_rdly 3–6 ps short; the period 0.03–0.10 % short.
+- **Two faults run by hand** (trim bench at tt, `signoff sim signoff/fusee_clock.toml trim
+  --corner tt`, on scratch copies of the project, 2026-12-24):
+  - RN at 19.6 squares (tests/faults/rn_decimal_slip.patch, extracted view): R63 and
+    V(RTOP) move in fc_rdac's and fc_bias's benches, and the model follows the transistors
+    off the span: code 63, model 23.898 MHz against 23.887 MHz (+0.05 %), codes 0 and 63
+    within +0.06 %, and the trimmed error −25.4 %.
+  - MN3 at 1.5 µm instead of 1 µm (fc_cmp's schematic, `--schematic`, against an unpatched
+    schematic run): the static trip falls from 0.942 to 0.847 of V(RTOP) in the dc bench, and
+    ramp A's time to the trip at code 32 from 12.44 to 11.35 ns in the ramp bench. The model's
+    code moves from 23 to 12, and the transistors at code 12 give 32.056 MHz against the
+    model's 32.044 MHz (−0.04 %); unpatched, code 23 gave 32.126 MHz against 32.123 MHz.
 
 ## Windows: the period at 200 ps steps was 0.08 % short
 
