@@ -42,9 +42,9 @@ def test_pushing_needs_two_supplies():
 
 def test_worst_error_scales_the_grid_to_the_fine_nominal():
     # the grid's nominal reads 31.90 at the coarse step, the fine window 32.16 (+0.5 %);
-    # the grid's lowest point is 2 % under its nominal: 32.16 * 0.98 / 32 - 1 = -1.5050 %
+    # the grid's lowest point is 2 % under its nominal: 32.16 * 0.98 / 32 - 1 = -1.51 %
     grid = {(27, 1.2): 31.90, (-40, 1.08): 31.90 * 0.98, (85, 1.32): 31.90 * 1.002}
-    assert worst_error(grid, (27, 1.2), 32.16, 32.0) == pytest.approx(1.5050, abs=1e-4)
+    assert worst_error(grid, (27, 1.2), 32.16, 32.0) == pytest.approx(1.51, abs=1e-6)
     high = {(27, 1.2): 31.90, (-40, 1.08): 31.90 * 1.01, (85, 1.32): 31.90 * 0.998}
     assert worst_error(high, (27, 1.2), 32.16, 32.0) == pytest.approx(100 * (32.16 * 1.01 / 32 - 1), rel=1e-9)
     with pytest.raises(ValueError):
