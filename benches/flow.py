@@ -19,6 +19,8 @@ FIGURES = (
     "fanout_violations",
     "cells",
     "core_utilisation_pct",
+    "crossing_endpoints",
+    "crossing_endpoints_other",
 )
 COUNTS = ("drc_violations", "antenna_violations", "slew_violations", "cap_violations", "fanout_violations")
 
@@ -126,6 +128,14 @@ def main():
     figures = read_figures(check_log)
     figures["drc_violations"] = drc_count(Path(env["REPORTS_DIR"]) / "5_route_drc.rpt")
 
+    # CLOCK CROSSINGS
+    # The block's crossings are the synchronisers' first flops and count_q, 21 endpoints.
+    if figures["crossing_endpoints"] == 0:
+        fail("no path between the clocks was found: the crossings are not constrained", check_log)
+    if figures["crossing_endpoints_other"] > 0:
+        fail(f"{int(figures['crossing_endpoints_other'])} paths between the clocks end outside "
+             f"a synchroniser or count_q", check_log)
+
     # PRINT
     for name in SLACKS:
         print(f"{name} = {figures[name]:.4f}")
@@ -134,6 +144,7 @@ def main():
     print(f"violations = {sum(int(figures[name]) for name in COUNTS)}")
     print(f"cells = {int(figures['cells'])}")
     print(f"core_utilisation_pct = {figures['core_utilisation_pct']:.1f}")
+    print(f"crossing_endpoints = {int(figures['crossing_endpoints'])}")
     print(f"flow_wall_s = {wall:.0f}")
 
 

@@ -11,9 +11,17 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# The two clocks are unrelated. Every crossing passes a two-flop synchroniser, or is a count
-# that the handshake holds still while clk_ref reads it, so no path between them is timed.
-set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks osc_clk]
+# CLOCK CROSSINGS
+# The two clocks are unrelated, and the only paths between them end at the first flop of a
+# synchroniser (gate_sync, osc_reset from rst_n, ack_sync, ready_sync) or at count_q, which
+# loads the count two reference cycles after the count last moved. No comparison reads the
+# osc_clk counter. Each of these paths is held to one reference period of wire and logic, so
+# the synchronisers keep their resolution time and count_q sees a settled count. Hold has no
+# meaning between unrelated edges and is not checked.
+set_max_delay 20.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks osc_clk]
+set_max_delay 20.0 -ignore_clock_latency -from [get_clocks osc_clk] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks osc_clk]
+set_false_path -hold -from [get_clocks osc_clk] -to [get_clocks clk_ref]
 
 # DERATES
 set_timing_derate -early 0.95
@@ -28,8 +36,8 @@ set_load 0.01 $outputs
 
 # PORTS
 # Budgets are 20 % of the period, counted from the mean clock arrival at the registers.
-# rst_n is budgeted like the other inputs. Its path into osc_clk's reset synchroniser falls
-# under the clock groups.
+# rst_n is budgeted like the other inputs. Its path into osc_clk's reset synchroniser is one
+# of the crossings above.
 set outside [at_mean_arrival clk_ref]
 set_input_delay {*}$outside -max 4.0 $inputs
 set_input_delay {*}$outside -min 0.5 $inputs

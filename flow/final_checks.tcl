@@ -21,6 +21,26 @@ figure hold_slack_slow_ns [sta::worst_slack -min -corner slow]
 report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
 
+# CLOCK CROSSINGS
+# Every path between the clocks must end at the first flop of a synchroniser or at count_q.
+set crossing_pattern {^(gate_sync\[0\]|osc_reset\[[01]\]|ack_sync\[0\]|ready_sync\[0\]|count_q\[[0-9]+\])\$}
+set crossings 0
+set crossings_other 0
+foreach {from to} {clk_ref osc_clk osc_clk clk_ref} {
+    foreach end [find_timing_paths -from [get_clocks $from] -to [get_clocks $to] \
+                     -path_delay max -group_path_count 10000 -endpoint_path_count 1] {
+        set pin [get_full_name [[$end path] pin]]
+        incr crossings
+        if {![regexp $crossing_pattern $pin]} {
+            incr crossings_other
+            puts "crossing outside a synchroniser: $from to $to at $pin"
+        }
+        puts "crossing $from $to $pin slack [format %.3f [expr {[$end slack] * 1e9}]] ns"
+    }
+}
+figure crossing_endpoints $crossings
+figure crossing_endpoints_other $crossings_other
+
 # ELECTRICAL
 # The fanout count crashes openroad unless a fanout report has run first in the session.
 report_check_types -max_slew -max_capacitance -max_fanout -violators

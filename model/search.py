@@ -1,12 +1,17 @@
-from numbers import Real
+from numbers import Integral, Real
+
+RESOLUTION = 10  # counts: a step between the final neighbours under this is not trusted
 
 
 def nearest_code(measure, target, bits=6):
-    """The seven-window nearest-code search of fc_trim_search (the architecture, section 6).
+    """The seven-window nearest-code search of fc_trim_search.
 
-    measure(code) returns a count or a frequency, rising with the code. Returns (code, value,
-    error, seen), seen being {code: value} of every window in the order measured. A value that
-    is not a number, or windows that fall as the code rises, raise ValueError.
+    measure(code) returns a count (an integer) or a frequency, rising with the code. Returns
+    (code, value, error, seen), seen being {code: value} of every window in the order measured.
+    error is set when the result misses the target by more than the step between the final
+    neighbours, and for counts also when that step is under RESOLUTION counts, since a count
+    is then worth more than a tenth of a step. A value that is not a number, or windows that
+    fall as the code rises, raise ValueError.
     """
     if bits != 6:
         raise ValueError(f"the trim has 6 bits, not {bits}")
@@ -44,10 +49,14 @@ def nearest_code(measure, target, bits=6):
     # NEAREST OF CODE AND CODE + 1, TIE TO THE LOWER
     if code == top:
         best = code
-        lsb = abs(seen[top] - seen[top - 1])
+        neighbours = seen[top - 1], seen[top]
     else:
-        lower, upper = seen[code], seen[code + 1]
-        best = code + 1 if abs(upper - target) < abs(lower - target) else code
-        lsb = abs(upper - lower)
+        neighbours = seen[code], seen[code + 1]
+        best = code + 1 if abs(neighbours[1] - target) < abs(neighbours[0] - target) else code
+    lsb = abs(neighbours[1] - neighbours[0])
     error = abs(seen[best] - target) > lsb
+
+    # RESOLUTION OF COUNTS
+    if all(isinstance(value, Integral) for value in neighbours) and lsb < RESOLUTION:
+        error = True
     return best, seen[best], error, seen

@@ -17,13 +17,20 @@ module fc_trim_search #(
     localparam logic [15:0] SETTLE_LAST  = 16'(SETTLE - 1);
     localparam logic [15:0] TIMEOUT_LAST = 16'(TIMEOUT - 1);
     localparam logic [15:0] IDLE_LAST    = 16'(SETTLE + TIMEOUT - 1);
+    localparam logic [15:0] WINDOW_MIN   = 16'd2;
+    localparam logic [15:0] RESOLUTION   = 16'd10;  // counts a step must reach to be trusted
+
+    if (SETTLE < 1 || TIMEOUT < 6 || SETTLE + TIMEOUT > 65536) begin : parameter_range
+        $error("SETTLE must be at least 1, TIMEOUT at least 6, and their sum at most 65536");
+    end
 
     localparam logic [2:0] IDLE       = 3'd0;
     localparam logic [2:0] SETTLING   = 3'd1;
     localparam logic [2:0] GATE_OPEN  = 3'd2;
     localparam logic [2:0] WAIT_SEEN  = 3'd3;
     localparam logic [2:0] WAIT_CLEAR = 3'd4;
-    localparam logic [2:0] DECIDE     = 3'd5;
+    localparam logic [2:0] COMPARE    = 3'd5;
+    localparam logic [2:0] DECIDE     = 3'd6;
 
     function automatic logic [15:0] distance(input logic [15:0] a, input logic [15:0] b);
         distance = a >= b ? a - b : b - a;
@@ -48,9 +55,23 @@ module fc_trim_search #(
     assign ref_rst_n = ref_reset[1];
     assign osc_rst_n = osc_reset[1];
 
+    // START
+    // A start in the two cycles while the synchroniser still holds the sequence is kept here,
+    // and the sequence takes it on its first cycle out of reset.
+    logic start_held;
+    logic begin_search;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n)              start_held <= 1'b0;
+        else if (ref_reset[1])   start_held <= 1'b0;
+        else if (start)          start_held <= 1'b1;
+
+    assign begin_search = start || start_held;
+
     // OSCILLATOR COUNTER
-    // gate_seen is the acknowledge. It falls on the edge of the last increment, so the count
-    // is still from then until the next gate, and clk_ref reads it only after that fall.
+    // gate_seen is the acknowledge. It rises and falls three osc edges after the gate, so the
+    // count spans the gate's own length. The last increment is on the edge where it falls,
+    // and the count then stays still until the next gate.
     logic        gate;
     logic [1:0]  gate_sync;
     logic        gate_seen;
@@ -80,6 +101,19 @@ module fc_trim_search #(
 
     assign ack = ack_sync[1];
 
+    // OSCILLATOR OUT OF RESET
+    // The osc side leaves reset on its own second edge, which a slow clock can give after the
+    // settle interval. A gate opened before then would be seen late and its count would fall
+    // short, so the first gate waits for this.
+    logic [1:0] ready_sync;
+    logic       osc_ready;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) ready_sync <= 2'b00;
+        else            ready_sync <= {ready_sync[0], osc_reset[1]};
+
+    assign osc_ready = ready_sync[1];
+
     // SEARCH STATE
     logic [2:0]  state;
     logic [15:0] timer;
@@ -89,23 +123,28 @@ module fc_trim_search #(
     logic [5:0]  kept;
     logic [15:0] target_q;
     logic [15:0] window_q;
+    logic [15:0] count_q;           // the count of the last window, in the clk_ref domain
     logic [15:0] count_kept;        // count(code)
     logic [15:0] count_kept_prior;  // count(62) when code ends at 63
     logic [15:0] count_dropped;     // count(code + 1)
 
+    logic       settled;
     logic       measured;
     logic       over;
     logic       timed_out;
+    logic       too_short;
     logic [5:0] trial_bit;
     logic [5:0] kept_next;
 
+    assign settled   = state == SETTLING && timer >= SETTLE_LAST && !ack && osc_ready;
     assign measured  = state == WAIT_CLEAR && !ack;
-    assign over      = osc_count > target_q;
+    assign over      = count_q > target_q;
     assign trial_bit = 6'd1 << bit_index;
     assign kept_next = seventh || over ? kept : kept | trial_bit;
-    assign timed_out = (state == SETTLING   &&  ack && timer >= IDLE_LAST)
+    assign timed_out = (state == SETTLING   && (ack || !osc_ready) && timer >= IDLE_LAST)
                     || (state == WAIT_SEEN  && !ack && timer >= TIMEOUT_LAST)
                     || (state == WAIT_CLEAR &&  ack && timer >= TIMEOUT_LAST);
+    assign too_short = settled && window_q < WINDOW_MIN;
 
     // NEAREST OF CODE AND CODE + 1
     logic        top;
@@ -132,6 +171,7 @@ module fc_trim_search #(
             kept             <= 6'd0;
             target_q         <= 16'd0;
             window_q         <= 16'd0;
+            count_q          <= 16'd0;
             count_kept       <= 16'd0;
             count_kept_prior <= 16'd0;
             count_dropped    <= 16'd0;
@@ -139,7 +179,7 @@ module fc_trim_search #(
             code             <= 6'd0;
             done             <= 1'b0;
             error            <= 1'b0;
-        end else if (start) begin
+        end else if (begin_search) begin
             target_q  <= target;
             window_q  <= window;
             kept      <= 6'd0;
@@ -149,7 +189,8 @@ module fc_trim_search #(
             done      <= 1'b0;
             error     <= 1'b0;
             // A window under way finishes its handshake before the new search opens a gate,
-            // so no late acknowledge lands in the new search.
+            // so no late acknowledge lands in the new search. Its gate then stays open until
+            // the acknowledge, since its count is discarded and a short gate could be missed.
             case (state)
                 GATE_OPEN: begin
                     state   <= WAIT_SEEN;
@@ -163,7 +204,7 @@ module fc_trim_search #(
                     restart <= 1'b0;
                 end
             endcase
-        end else if (timed_out) begin
+        end else if (timed_out || too_short) begin
             state   <= IDLE;
             restart <= 1'b0;
             gate    <= 1'b0;
@@ -173,20 +214,20 @@ module fc_trim_search #(
         end else begin
             case (state)
                 SETTLING:
-                    if (timer >= SETTLE_LAST && !ack) begin
+                    if (settled) begin
                         state <= GATE_OPEN;
                         timer <= 16'd0;
                         gate  <= 1'b1;
                     end else begin
                         timer <= timer + 16'd1;
                     end
-                // The gate closes at the end of the window, or once the osc side has seen it
-                // if that is later, so a clock slower than the reference never misses a gate.
+                // The gate is open for exactly the window. An oscillator too slow to see it
+                // gives no acknowledge, and the wait for it times out.
                 GATE_OPEN:
                     if ({1'b0, timer} + 17'd1 >= {1'b0, window_q}) begin
                         state <= ack ? WAIT_CLEAR : WAIT_SEEN;
                         timer <= 16'd0;
-                        gate  <= !ack;
+                        gate  <= 1'b0;
                     end else begin
                         timer <= timer + 16'd1;
                     end
@@ -198,38 +239,43 @@ module fc_trim_search #(
                     end else begin
                         timer <= timer + 16'd1;
                     end
+                // count_q takes the count here, where it has been still since gate_seen fell.
+                // It is the only register that reads osc_count, and every comparison reads it.
                 WAIT_CLEAR:
-                    if (measured && restart) begin
-                        state   <= SETTLING;
+                    if (measured) begin
+                        state   <= restart ? SETTLING : COMPARE;
                         timer   <= 16'd0;
                         restart <= 1'b0;
-                    end else if (measured) begin
-                        timer <= 16'd0;
-                        if (seventh || !over) begin
-                            count_kept       <= osc_count;
-                            count_kept_prior <= count_kept;
-                        end else begin
-                            count_dropped <= osc_count;
-                        end
-                        kept <= kept_next;
-                        if (seventh || (bit_index == 3'd0 && kept_next != 6'd0)) begin
-                            state <= DECIDE;
-                        end else if (bit_index == 3'd0) begin
-                            state   <= SETTLING;
-                            seventh <= 1'b1;
-                            code    <= 6'd0;
-                        end else begin
-                            state     <= SETTLING;
-                            bit_index <= bit_index - 3'd1;
-                            code      <= kept_next | (trial_bit >> 1);
-                        end
+                        count_q <= osc_count;
                     end else begin
                         timer <= timer + 16'd1;
                     end
+                COMPARE: begin
+                    if (seventh || !over) begin
+                        count_kept       <= count_q;
+                        count_kept_prior <= count_kept;
+                    end else begin
+                        count_dropped <= count_q;
+                    end
+                    kept <= kept_next;
+                    if (seventh || (bit_index == 3'd0 && kept_next != 6'd0)) begin
+                        state <= DECIDE;
+                    end else if (bit_index == 3'd0) begin
+                        state   <= SETTLING;
+                        seventh <= 1'b1;
+                        code    <= 6'd0;
+                    end else begin
+                        state     <= SETTLING;
+                        bit_index <= bit_index - 3'd1;
+                        code      <= kept_next | (trial_bit >> 1);
+                    end
+                end
+                // A step under RESOLUTION counts leaves a count worth more than a tenth of a
+                // step, so the result is not trusted.
                 DECIDE: begin
                     state <= IDLE;
                     code  <= pick_dropped ? kept + 6'd1 : kept;
-                    error <= (pick_dropped ? miss_dropped : miss_kept) > lsb;
+                    error <= (pick_dropped ? miss_dropped : miss_kept) > lsb || lsb < RESOLUTION;
                     done  <= 1'b1;
                 end
                 default: ;

@@ -1,6 +1,9 @@
 // Reset testbench of fc_trim_search: no unknown output at any reference edge after a reset.
 `timescale 1ns / 1fs
-module fc_trim_search_reset_tb;
+module fc_trim_search_reset_tb #(
+    parameter int SETTLE  = 16,
+    parameter int TIMEOUT = 64
+);
 
     localparam int  PHASES      = 400;
     localparam int  REPORTED    = 10;     // unknown samples printed in full
@@ -21,7 +24,7 @@ module fc_trim_search_reset_tb;
     logic        done;
     logic        error;
 
-    fc_trim_search dut (
+    fc_trim_search #(.SETTLE(SETTLE), .TIMEOUT(TIMEOUT)) dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .osc_clk(osc_clk),
         .target(target), .window(window), .code(code), .done(done), .error(error)
     );

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.oscillator import LinearOscillator  # noqa: E402
-from model.search import nearest_code  # noqa: E402
+from model.search import RESOLUTION, nearest_code  # noqa: E402
 
 
 def linear(f0=24.0, step=0.25):
@@ -123,10 +123,10 @@ def test_code_63_lsb_is_the_last_step():
     assert run(f, 1650 + 29)[:2] == (63, False)
     assert run(f, 1650 + 30)[:2] == (63, False)
     assert run(f, 1650 + 31)[:2] == (63, True)
-    # the other order: a last step smaller than the others, f(63) = 1625
-    f = ends(first=10, last=5)
-    assert run(f, 1625 + 5)[:2] == (63, False)
-    assert run(f, 1625 + 6)[:2] == (63, True)
+    # the other order: a last step smaller than the others, f(63) = 2252
+    f = ends(first=20, last=12, step=20)
+    assert run(f, 2252 + 12)[:2] == (63, False)
+    assert run(f, 2252 + 13)[:2] == (63, True)
 
 
 # CODE 0
@@ -143,9 +143,9 @@ def test_code_0_lsb_is_the_first_step():
     f = ends(first=30, last=10)
     assert run(f, 1000 - 30)[:2] == (0, False)
     assert run(f, 1000 - 31)[:2] == (0, True)
-    f = ends(first=5, last=10)
-    assert run(f, 1000 - 5)[:2] == (0, False)
-    assert run(f, 1000 - 6)[:2] == (0, True)
+    f = ends(first=12, last=20, step=20)
+    assert run(f, 1000 - 12)[:2] == (0, False)
+    assert run(f, 1000 - 13)[:2] == (0, True)
 
 
 # SWEEPS
@@ -156,8 +156,52 @@ def test_every_target_of_a_sweep(curve):
         code, error, calls = run(curve, target)
         best = nearest(curve, target)
         assert code == best, target
-        assert error == (abs(curve(best) - target) > bracket_lsb(curve, target)), target
+        lsb = bracket_lsb(curve, target)
+        assert error == (abs(curve(best) - target) > lsb or lsb < RESOLUTION), target
         assert len(calls) <= 7
+
+
+# RESOLUTION
+def test_steps_of_9_counts_are_not_trusted():
+    assert RESOLUTION == 10
+    assert run(counts([9] * 63), 1000 + 9 * 20)[:2] == (20, True)
+    assert run(counts([10] * 63), 1000 + 10 * 20)[:2] == (20, False)
+
+
+def test_only_the_final_neighbours_step_counts():
+    # 5 counts from 0 to 1 and from 62 to 63, 20 elsewhere: f(1) = 1005, f(40) = 1785
+    f = ends(first=5, last=5, step=20)
+    assert run(f, 1785)[:2] == (40, False)
+    assert run(f, 1005)[:2] == (1, False)
+    assert run(f, 1003)[:2] == (1, True)
+    assert run(f, 1000)[:2] == (0, True)
+    assert run(f, 1005 + 61 * 20)[:2] == (62, True)
+    assert run(f, 1005 + 61 * 20 + 5)[:2] == (63, True)
+
+
+def test_step_at_the_result_in_both_orders():
+    # 9 then 11 counts from code 19 to 21, and 11 then 9
+    f = counts([20] * 19 + [9, 11] + [20] * 42)
+    assert run(f, f(19))[:2] == (19, True)
+    assert run(f, f(20))[:2] == (20, False)
+    f = counts([20] * 19 + [11, 9] + [20] * 42)
+    assert run(f, f(19))[:2] == (19, False)
+    assert run(f, f(20))[:2] == (20, True)
+
+
+def test_a_window_of_4_cycles_is_not_trusted():
+    # tt at a 4 MHz reference: a window of 4 cycles counts 25 to 39, under one count a step
+    osc = LinearOscillator(36.7e3, tuple(410.0 * 2 ** bit for bit in range(6)), 297e-15, 1.8e-9)
+    for target in range(20, 45):
+        assert run(lambda code: round(osc.frequency(code) * 4 / 4e6), target)[1]
+    code, _, error, _ = nearest_code(lambda code: round(osc.frequency(code) * 256 / 4e6), 2048)
+    assert (code, error) == (39, False)
+
+
+def test_frequencies_carry_no_resolution_rule():
+    f = counts([9] * 63)
+    assert run(lambda code: float(f(code)), 1000.0 + 9 * 20)[:2] == (20, False)
+    assert run(f, 1000 + 9 * 20)[:2] == (20, True)
 
 
 def test_frequency_of_the_model():

@@ -422,6 +422,73 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 - **Fix:** the gate stays open until the acknowledge has risen, and a new search waits for
   the handshake to finish before it opens its first gate (bench logic, 0 failed checks in
   the CI run).
+- **Later:** the gate now stays open past the window only when a new start abandons the
+  window (next notes), since the wait made every short window count long.
+
+## fc_trim_search: a start right after reset was lost
+
+- **Seen:** a start pulse in the two reference cycles after rst_n rose never started a search,
+  and done never rose. With the fix taken out of the RTL, the
+  logic bench's cases of a start on the first and second edge after reset hang at both
+  builds, and so does the slow oscillator's start on the first edge (5 cases, scratch copy
+  of the bench).
+- **Cause:** the sequence is held in reset by the two-flop reset synchroniser for two edges
+  after rst_n rises, and a start in that time reached only flops in reset.
+- **Fix:** a flop reset by rst_n itself (start_held) keeps a start from those two edges, and
+  the sequence takes it on its first cycle out of reset. Bench logic has a start on the
+  first, second and third edge after reset at both builds.
+
+## fc_trim_search: a window of 4 cycles gave a wrong code without error
+
+- **Seen:** with a window of 4 reference cycles at 4 MHz, the result was up to 4 codes from
+  the nearest with error = 0. A step is then 0 or 1 counts.
+- **Cause:** the error rule compared the miss with the step between the neighbours only, so a
+  step of one count or less was as good as any.
+- **Fix:** error is also set when the final neighbours' counts differ by fewer than 10, the
+  same rule in model/search.py for counts (integers, not frequencies). At 4 MHz, windows of
+  2, 4, 8 and 16 cycles now end with error, and at an 80 kHz or 16 kHz reference the same
+  windows end with the right code where the step reaches 10 counts (bench logic). Taking the
+  rule out of the RTL fails 40 checks in 22 cases (scratch copy of the bench).
+
+## fc_trim_search: a window of 2 cycles counted about 3
+
+- **Seen:** a window of 2 reference cycles counted about 3 cycles' worth of CLK, and no
+  shortest window was given. With the old gate put back, the
+  2-cycle windows at 4 MHz, 80 kHz and 16 kHz count about 50 % too many (36 failed checks
+  in those 4 cases, scratch copy of the bench).
+- **Cause:** the gate stayed open until the acknowledge had come back through the two
+  synchronisers, about 3 reference cycles, which the fix for a new start cutting the gate
+  short had brought in for every window.
+- **Fix:** the gate is open for exactly the window, and an oscillator too slow to see it gives
+  no acknowledge, so the wait for it ends with error. Only the gate of a window abandoned by
+  a new start still waits for the acknowledge, since its count is discarded. A window under
+  2 cycles ends the search with error before any gate opens.
+
+## fc_trim_search: comparisons read the osc_clk counter
+
+- **Seen:** `over = osc_count > target_q` fed the state and code flops of the clk_ref domain
+  through logic from the osc_clk counter, and the constraint's clock groups cut those paths
+ . A plain Yosys synthesis of the old RTL on the typical Liberty,
+  timed with the new crossing constraints in OpenSTA, shows 67 endpoints between the clocks
+  against 21 for the new RTL.
+- **Cause:** the count was read in place, in the domain of the other clock, on the edge where
+  the acknowledge was seen low.
+- **Fix:** count_q loads the count on that edge and the comparison runs one cycle later on
+  count_q. The constraint bounds every path between the clocks to one reference period (20 ns,
+  without clock latency) instead of cutting them, and the flow lists their endpoints, which
+  must be a synchroniser's first flop or count_q (21 in the last run, none other).
+
+## fc_trim_search: the first count after reset fell short with a slow oscillator
+
+- **Seen:** in the logic bench's case of a 247 to 400 kHz oscillator against the 4 MHz
+  reference, the first window's count at code 32 was 2508 against 2509.34 from the model,
+  while the same window later read 2509.
+- **Cause:** the osc side leaves reset on its own second edge, up to 32 reference cycles
+  after rst_n rose, and the first gate opened 17 cycles after the start, so the osc side saw
+  the gate late.
+- **Fix:** the osc side's reset release is synchronised into clk_ref (ready_sync), and the
+  first gate waits for it within the settle interval's timeout. A case with a start on the
+  first edge after reset on that oscillator was added. Both fail without the fix.
 
 ## Flow: one routing violation kept the router busy, and a fanout count crashed
 
