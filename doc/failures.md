@@ -408,9 +408,10 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   scratch runs of benches/window.py). The model's block benches, at 20 ps, then disagreed
   with the transistors by 0.08 % more than they should.
 - **Cause:** the window's step, not the circuit.
-- **Fix:** the windows of the trim and power benches and the model's half-period bench run at
-  50 ps (within 0.002 % of 20 ps). The drift bench keeps 200 ps, since its figure is a
-  ratio of periods at one step.
+- **Fix:** the windows of the trim and power benches and the model's block benches run at
+  50 ps (within 0.002 % of 20 ps). The drift bench keeps 200 ps for its grid, since its
+  figure is a ratio of periods at one step, and runs its 27 °C, 1.2 V window again at 50 ps
+  for the accuracy over the range.
 
 ## fc_trim_search: a new start cut the gate short
 
@@ -514,3 +515,79 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   −3 dB bandwidth from the input to node A), and the bench prints the mean over a window of
   the comparator's delay beside it as a cross-check. The two noise figures agree within 8 %
   at the three corners (bench jitter, vn_cmp_uv and vn_cmp_window_uv, CI run of 3bd6720).
+
+## EN = 0 current at fast_hot is 240 nA against a 100 nA target
+
+- **Seen:** 234.9 nA (32 MHz range) and 240.2 nA (8 MHz range) at fast_hot (bench clk_out,
+  run above), 6.7 nA at tt and 0.65 nA at slow_cold. A scratch copy of the currents bench
+  with EN falling gave each block's share at fast_hot, 32 MHz range: fc_bias with fc_rdac
+  66.0 nA, both fc_rdly 87.0 nA, fc_latch 46.8 nA, both fc_cmp 18.6 nA, both fc_ramp
+  16.8 nA.
+- **Cause:** in the kit's sg13_lv NMOS model the threshold falls with length. At ff, 85 °C
+  it is 0.34 V at L = 0.13 µm against 0.125 V at 0.5 µm, 0.11 V at 0.7 µm and 0.16 V at
+  1 µm (ngspice `show` at the idle state). Power-down puts the full supply across three
+  such devices with their gates at 0 V: MN4 in fc_bias (4/1 µm, VBP held at VDD by MPEN,
+  56 nA), MNS in fc_bias (0.5/0.5 µm, 7 nA) and the five off NMOS (0.15/0.5 µm) of each
+  fc_rdly inverter chain (5.5 nA each, 55 nA for both cells). fc_rdly has no EN at all, so
+  its chain leaks whenever the block is idle. The rest is the latch's wide minimum-length
+  devices (44 nA) and gate current (about 30 nA over the block).
+- **Fix:** not made yet; the figure stands on signoff/pending (idle-current). The long NMOS that sit across
+  the supply in power-down must be cut off: a minimum-length NMOS switch, gated by EN, in
+  series with MN4's source (below RS4) and with MNS, and the fc_rdly chain either gated by
+  EN and RANGE or built from minimum-length NMOS. Those three paths are 118 nA at fast_hot,
+  which would leave about 120 nA, so the latch's leakage or an EN-gated header on the
+  block's supply is needed as well to reach 100 nA. Each change moves the 8 MHz ratio
+  (fc_rdly) or the bias loop (MN4's degeneration), so the range and bias_loop benches must
+  be rerun.
+
+## clk_out: the idle runs stopped on a time step too small at RTOP
+
+- **Seen:** with a 2 ns maximum step and EN falling at 300 ns, the idle run stopped with
+  "Timestep too small, trouble with node xo.rtop" at 37 ns (slow_cold) and at 142 ns (tt),
+  both in the 32 MHz range. A 10 ns step stopped the same way at 47 ns (tt, a scratch copy
+  with EN falling at 100 ns).
+- **Cause:** as in the modes benches, the stop comes as a comparator fires, here with a
+  step that the 200 ps windows never reach. The idle current itself came out the same with
+  200 ps and 2 ns steps (6.843 nA at tt, scratch), so the step is only a hazard while the
+  oscillator runs.
+- **Fix:** EN falls at 10 ns, before the first comparator fires, and the step may then grow
+  to 10 ns. The bias is running from its EN-high operating point when EN falls, so the idle
+  state still comes from a transient and not from an operating point with EN low.
+  All six idle runs went through, and 10 ns gave the same current as 2 ns (6.7173 nA over
+  the same window at tt, 0.6656 and 0.6655 nA at slow_cold).
+
+## clk_out: the idle current's windows disagreed by 5 % at tt
+
+- **Seen:** the post failed at tt with 6.74 nA and 7.07 nA in its last two windows, while
+  the current averaged over the same windows outside the post agreed within 0.1 %.
+- **Cause:** under the trapezoidal rule the supply current rings by about ±5 µA from point
+  to point after EN falls (decaying slowly), and the pairs of points cancel. The post
+  interpolated the current at each window's edge, which keeps part of one ring: about 1 nA
+  with 2 ns steps and 5 µs windows.
+- **Fix:** each window ends at the simulator's own points. The case clk_out_ringing
+  (5 µA of ringing on 6.5 nA, with the windows' edges between points) holds it.
+
+## clk_out: slow_cold had not settled after 20 µs
+
+- **Seen:** with 20 µs of idle, the two last 5 µs windows at slow_cold gave 0.6751 and
+  0.6655 nA (1.4 % apart), and the post failed.
+- **Cause:** the middle nodes of off stacks settle on leakage alone, which is slowest at
+  ss, −40 °C. At tt the current fell by 0.4 % from the 5 µs window that starts 5 µs after EN
+  to the one that starts 10 µs after it (scratch).
+- **Fix:** 50 µs of idle: 0.16 and 0.26 % between the last two windows at slow_cold.
+  With steps up to 10 ns both idle runs together take about 45 s.
+
+## startup: 200 ps does not resolve 0.1 % of a period
+
+- **Seen:** the settled periods of the startup bench scatter by up to 0.045 % at slow_cold
+  and 0.048 % at fast_hot (last 20 periods), against a 0.1 % band. settle_0p1_us at
+  slow_cold came out 0.502, 0.542 and 0.581 µs at 200, 100 and 50 ps. The settled period
+  itself moved by 0.07 % between 200 and 50 ps at tt (33.168 and 33.191 ns).
+- **Cause:** the period's scatter is the step's (0.0135 % rms at tt at 200 ps, 0.0064 % at
+  100 ps, 0.0036 % at 50 ps). CLK's own edges are well resolved (about 20 ps between points
+  on an edge), so it comes from the ramps and the comparators, not from reading CLK.
+- **Fix:** the bench startup_fine (the startup deck at 50 ps, which now shares
+  benches/startup_common.spice with it). Its post prints settle_0p1_us only when the last 20
+  periods scatter by less than half the band, and fails otherwise. The startup bench keeps
+  200 ps and prints settled_scatter_pct beside settle_us, so its row does not depend on the
+  new figure.
