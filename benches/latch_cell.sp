@@ -10,8 +10,8 @@ Vd vdd 0 {vdd}
 * DRIVERS
 * Each input comes from an inverter of kit devices fed by a 100 ps edge.
 * EN rises at 1 ns, RB pulses low at 3 ns (hand-over A), SB at 6 ns (hand-over B). At 9 ns
-* both fall together and stay low, as when both comparators have fired at power-up (second
-* review of the plan, case 1): RB's priority must give Q = 0, so RSTA = 1 holds ramp A in
+* both fall together and stay low, as when both comparators have fired at power-up (review
+* table, case 1): RB's priority must give Q = 0, so RSTA = 1 holds ramp A in
 * reset and RSTB = 0. priority_swing = (V(RSTA) - V(RSTB)) / VDD at 11 ns is near 1 then,
 * and near 0 when both resets are off (Q = QB = 1, both ramps run free).
 Ven ena 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)

@@ -1,4 +1,4 @@
-fusee-clock powerup bench: EN tied to VDD, supply ramping slowly from 0 V (design review, second round, case 1)
+fusee-clock powerup bench: EN tied to VDD, supply ramping slowly from 0 V (review table, case 1)
 * There is no EN = 0 phase, so nothing presets the latch or holds the ramps: before the
 * bias is up both comparator outputs could be low (SB = RB = 0), and without RB's priority
 * in fc_latch that state would hold Q = QB = 1 with both ramps free. VDD rises over 5 us to

@@ -10,8 +10,8 @@ XRPB2 np1  np2 VSS rppd  w=1u l=32.87u
 XRPB3 np2  np3 VSS rppd  w=1u l=32.87u
 XRPB4 np3  s5  VSS rppd  w=1u l=32.87u
 * Binary segments, rppd w=1u, dR ~ 410 ohm (0.83 % of R at the centre code): wide enough for
-* the corners and 3 sigma of mismatch with two codes to spare, and the LSB stays under 0.95 % of
-* f at slow_cold's high code. A set TRIM bit shorts its segment, so a higher code is a higher
+* the corners and 3 sigma of mismatch with two codes to spare. At slow_cold's high codes the
+* step reaches about 1 % of f, so the search's rounding stays within half of that. A set TRIM bit shorts its segment, so a higher code is a higher
 * frequency. Each l holds 2^i * dR plus its bypass Ron (~36 ohm) less the two contact heads
 * (~70 ohm), so each step is binary. The segments sit at the bottom of the string, so the
 * bypass sources stay low and the switches see nearly the full supply as gate drive.
