@@ -22,6 +22,8 @@ import sys
 
 import numpy as np
 
+from crossings import crossings
+
 SKIP_PERIODS = 2
 MEASURED_PERIODS = 4
 LOW, HIGH = 0.1, 0.9
@@ -59,16 +61,6 @@ def load(path, names):
     if missing:
         raise DataError(f"{path}: no {', '.join(missing)} among {', '.join(header[1::2])}")
     return t, columns
-
-
-def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
-    a, b = v[:-1], v[1:]
-    if rising:
-        idx = np.where((a < level) & (b >= level))[0]
-    else:
-        idx = np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def clock(t, clk, vdd):

@@ -36,6 +36,8 @@ import sys
 
 import numpy as np
 
+from crossings import crossings
+
 SETTLE_TOLERANCE = 0.01
 TAIL_PERIODS = 5
 RUNT_SHARE = 0.4
@@ -48,16 +50,6 @@ DECK_CHANGES = "en_5ns en_200ns range_low range_high trim_63 trim_0"
 
 class DataError(Exception):
     pass
-
-
-def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, interpolated."""
-    a, b = v[:-1], v[1:]
-    if rising:
-        idx = np.where((a < level) & (b >= level))[0]
-    else:
-        idx = np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def load(path):

@@ -18,18 +18,14 @@ import sys
 
 import numpy as np
 
+from crossings import crossings
+
 T_ENABLE = float(os.environ.get("FC_T_ENABLE_NS", "50")) * 1e-9
 COUNT_ONLY = os.environ.get("FC_COUNT_ONLY") == "1"
 FINE = os.environ.get("FC_FINE_SETTLE") == "1"
 SETTLED_PERIODS = 5
 SCATTER_PERIODS = 20
 FINE_TOLERANCE = 0.001
-
-
-def edges(t, v, level, rising):
-    a, b = v[:-1], v[1:]
-    idx = np.where((a < level) & (b >= level))[0] if rising else np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def settle_time(rise, periods, settled, tolerance):
@@ -43,8 +39,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = np.loadtxt(os.path.join(folder, "startup_clk.dat"), ndmin=2)
     t, v = data[:, 0], data[:, 1]
-    rise = edges(t, v, vdd / 2, True)
-    fall = edges(t, v, vdd / 2, False)
+    rise = crossings(t, v, vdd / 2, True)
+    fall = crossings(t, v, vdd / 2, False)
     rise, fall = rise[rise > T_ENABLE], fall[fall > T_ENABLE]
     handovers = len(rise) + len(fall)
     print(f"handovers = {handovers}")
