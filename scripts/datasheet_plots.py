@@ -79,9 +79,10 @@ def frequency_against_code(run, out):
                 label=f"{corner} model")
         span_log = run / "span" / corner / "run.log"
         span = figures(span_log)
-        xs = [2, 61, int(need(trim, "code", trim_log))]
+        xs = [2, 61, int(need(trim, "code", trim_log)), 0, 63]
         ys = [need(span, "freq_c2_mhz", span_log), need(span, "freq_c61_mhz", span_log),
-              need(trim, "freq_mhz", trim_log)]
+              need(trim, "freq_mhz", trim_log), need(trim, "freq_c0_mhz", trim_log),
+              need(trim, "freq_c63_mhz", trim_log)]
         ax.plot(xs, ys, "o", color=COLOURS[corner], ms=4, mfc="none")
     ax.axhline(32, color="grey", lw=0.6, ls=":")
     finish(fig, ax, "frequency (MHz), 32 MHz range", "Frequency against code: model (lines), transistors (circles)",
