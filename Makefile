@@ -80,6 +80,25 @@ build/crossings/%.log: FORCE $(WIRE) $(GDS)
 
 FORCE:
 
+# the range and span benches' mismatch samples under two seeds besides CI's, at every corner
+# (outside CI): make -j3 seeds; logs in build/seeds/SEED/CORNER/BENCH.log, the worst figures
+# and the samples without a value in build/seeds/summary.md
+SEEDS := 5 6
+SEED_SAMPLES := 20
+SEED_LOGS := $(foreach s,$(SEEDS),$(foreach c,tt slow_cold fast_hot,$(foreach b,range span,build/seeds/$(s)/$(c)/$(b).log)))
+
+.PHONY: seeds
+seeds: $(SEED_LOGS)
+	$(PYTHON) benches/seeds_summary.py --samples $(SEED_SAMPLES) $(SEED_LOGS) > build/seeds/summary.md; \
+		rc=$$?; cat build/seeds/summary.md; exit $$rc
+
+# as in crossings, a run that fails is recorded in its log, and the others still run
+build/seeds/%.log: FORCE $(WIRE) $(GDS)
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(word 3,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--seed $(word 1,$(subst /, ,$*)) --samples $(SEED_SAMPLES) -j 1 --out build/seeds/$* \
+		> $@ 2>&1; echo "exit $$? $*" >> $@
+
 # the committed PNGs of the datasheet (doc/): the curves from the last signoff run of the
 # oscillator (make signoff or make test) and from the model of both ranges at each corner,
 # and the start-up waveform at tt from that run

@@ -1,14 +1,14 @@
 fusee-clock range bench: the 8 MHz range against a quarter of the 32 MHz range, same code
 * Codes 0 and 63 (the span's ends, where a fixed bank cancels td worst: design review R3),
 * both ranges stepped inside one run, so a mismatch sample keeps its draw. Each window starts
-* settled: the .ic holds both ramps at 0 V and the latch's own nodes at Q = 1, QB = 0 (so
-* RSTA = 0, RSTB = VDD) while the bias solves at the operating point; the latch's state
-* 1 ns after the release is printed as start_q_* and start_qb_*. Each window measures one period
-* from the first rising edge of CLK.
+* settled, from the start state below (ramp A released from 0 V, ramp B held, the latch in
+* its EN preset); the latch's state 1 ns after the release is printed as start_q_* and
+* start_qb_*. Each window measures one period from the first rising edge of CLK.
 * Prints ratio_error_pct = 100 * (T_low / (4 T_high) - 1) once a code (both are judged),
 * the same as ratio_error_c0_pct and ratio_error_c63_pct, and the periods as
 * period_high_cNN_ns / period_low_cNN_ns. A window without two rising edges of CLK (a failed
-* transient among them) prints window_incomplete_cNN instead, so the row has no value.
+* transient among them), or whose latch has left Q = 1, QB = 0 by 1 ns, prints
+* window_incomplete_cNN instead, so the row has no value.
 * The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
 .include benches/drivers.spice
@@ -28,27 +28,48 @@ XDT2  vio 0 t2n  t2  pin_driver
 XDT1  vio 0 t1n  t1  pin_driver
 XDT0  vio 0 t0n  t0  pin_driver
 Ven  enn  0 0
-Vrg  rngn 0 {vdd}
-Vt5  t5n  0 {vdd}
-Vt4  t4n  0 {vdd}
-Vt3  t3n  0 {vdd}
-Vt2  t2n  0 {vdd}
-Vt1  t1n  0 {vdd}
-Vt0  t0n  0 {vdd}
+Vrg  rngn 0 {vdd*(1-lowrange)}
+* codes 0 and 63 set all six pins alike
+Vt5  t5n  0 {vdd*(1-code/63)}
+Vt4  t4n  0 {vdd*(1-code/63)}
+Vt3  t3n  0 {vdd*(1-code/63)}
+Vt2  t2n  0 {vdd*(1-code/63)}
+Vt1  t1n  0 {vdd*(1-code/63)}
+Vt0  t0n  0 {vdd*(1-code/63)}
+.param code=0 lowrange=0
 
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
+* START STATE
+* The operating point of each window starts from the state that the running oscillator
+* passes through, so Newton converges there directly. Left to gmin and source stepping, the
+* bias loop and the logic gave no operating point in some mismatch samples, and in one an
+* operating point with RSTA at 1 kV (design failures, "Windows: no operating point, or a
+* wrong one, under mismatch").
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+* bias, running: each value near the middle of its spread over the corners and codes 0..63
+.nodeset v(xo.rtop)=0.46 v(xo.xb.ncz)=0.46 v(xo.xb.nb)=0.5 v(xo.vbp)={vdd-0.56} v(xo.xb.n4s)=0.18 v(xo.xb.s)=0
+* comparators: A reads its released ramp at 0 V, B is held by RSTB
+.nodeset v(xo.xca.c)=0 v(xo.xca.o)={vdd} v(xo.xca.o2)=0 v(xo.rbc)={vdd}
+.nodeset v(xo.xca.rstn)={vdd} v(xo.xca.off)=0 v(xo.xca.on)={vdd}
+.nodeset v(xo.xcb.c)=0 v(xo.xcb.o)={vdd} v(xo.xcb.o2)=0 v(xo.sbc)={vdd}
+.nodeset v(xo.xcb.rstn)=0 v(xo.xcb.off)={vdd} v(xo.xcb.on)=0
+* hand-over delays: X cleared by the high comparator output, both outputs high
+.nodeset v(xo.xda.d0)={vdd} v(xo.xda.d1)=0 v(xo.xda.d2)={vdd} v(xo.xda.d3)=0 v(xo.xda.d4)={vdd} v(xo.xda.d5)=0
+.nodeset v(xo.xda.d6)={vdd} v(xo.xda.d7)=0 v(xo.xda.d8)={vdd} v(xo.xda.d9)=0 v(xo.xda.d10)={vdd} v(xo.rb)={vdd}
+.nodeset v(xo.xdb.d0)={vdd} v(xo.xdb.d1)=0 v(xo.xdb.d2)={vdd} v(xo.xdb.d3)=0 v(xo.xdb.d4)={vdd} v(xo.xdb.d5)=0
+.nodeset v(xo.xdb.d6)={vdd} v(xo.xdb.d7)=0 v(xo.xdb.d8)={vdd} v(xo.xdb.d9)=0 v(xo.xdb.d10)={vdd} v(xo.sb)={vdd}
+* latch, EN preset with RB and SB high
+.nodeset v(xo.xl.x)=0 v(xo.xl.qp)={vdd} v(xo.xl.qbp)={vdd} v(xo.xl.qn)=0 v(xo.xl.qbn)=0 v(xo.xl.cb)=0 v(clk)={vdd}
+* RANGE as the window's
+.nodeset v(rng)={lowrange*vdd}
 .control
-option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
-let vh = vsup / 2
+* Each window is parsed afresh (alterparam, reset), so that its operating point owes nothing
+* to the window before. A reset drops the options, which are set again.
 foreach code 0 63
-  let bitn = vsup * (1 - $code / 63)
-  alter Vt5 dc = bitn
-  alter Vt4 dc = bitn
-  alter Vt3 dc = bitn
-  alter Vt2 dc = bitn
-  alter Vt1 dc = bitn
-  alter Vt0 dc = bitn
-  alter Vrg dc = vsup
+  alterparam code=$code
+  alterparam lowrange=0
+  reset
+  option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
+  let vh = vsup / 2
   tran 200p 120n
   meas tran sq find v(xo.xl.q) at=1n
   meas tran sqb find v(xo.xl.qb) at=1n
@@ -59,12 +80,15 @@ foreach code 0 63
   meas tran ta when v(clk)=$&vh rise=1
   meas tran tb when v(clk)=$&vh rise=2
   let th = -1
-  if ta > 0 and tb > ta
+  if ta > 0 and tb > ta and sq > 0.9 * vsup and sqb < 0.1 * vsup
     let th = (tb - ta)
   end
   set th_s = "$&th"
   destroy all
-  alter Vrg dc = 0
+  alterparam lowrange=1
+  reset
+  option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
+  let vh = vsup / 2
   tran 500p 440n
   meas tran sq find v(xo.xl.q) at=1n
   meas tran sqb find v(xo.xl.qb) at=1n
@@ -75,7 +99,7 @@ foreach code 0 63
   meas tran tc when v(clk)=$&vh rise=1
   meas tran td when v(clk)=$&vh rise=2
   let tl = -1
-  if tc > 0 and td > tc
+  if tc > 0 and td > tc and sq > 0.9 * vsup and sqb < 0.1 * vsup
     let tl = (td - tc)
   end
   let th = $th_s

@@ -3,9 +3,9 @@ fusee-clock span bench: codes to spare between the 32 MHz code and either end of
 * (T = 2 (R(code) C + td), R linear in the code), so the code that meets 32 MHz is
 * interpolated, rounded to the nearest code as the search ends, and
 * code_spare = min(code, 63 - code); below 2 (or negative, outside the span) misses the row.
-* Each window starts as in the range bench: the .ic holds both ramps at 0 V and the latch's
-* own nodes at Q = 1, QB = 0; start_q_* and start_qb_* are the latch 1 ns after the release.
-* A window without two rising edges of CLK (a failed transient among them) prints
+* Each window starts from the range bench's start state (below); start_q_* and start_qb_* are
+* the latch 1 ns after the release. A window without two rising edges of CLK (a failed
+* transient among them), or whose latch has left Q = 1, QB = 0 by 1 ns, prints
 * window_incomplete instead of the figures, so the row has no value.
 * The pins come from drivers (benches/drivers.spice), whose sources give the complement.
 .include spice/fc_osc.spice
@@ -34,7 +34,27 @@ Vt2  t2n  0 {vdd}
 Vt1  t1n  0 0
 Vt0  t0n  0 {vdd}
 
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
+* START STATE
+* As in the range bench: the operating point starts from the state that the running
+* oscillator passes through (design failures, "Windows: no operating point, or a wrong one,
+* under mismatch").
+.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0 v(xo.rsta)=0 v(xo.rstb)={vdd}
+* bias, running: each value near the middle of its spread over the corners and codes 0..63
+.nodeset v(xo.rtop)=0.46 v(xo.xb.ncz)=0.46 v(xo.xb.nb)=0.5 v(xo.vbp)={vdd-0.56} v(xo.xb.n4s)=0.18 v(xo.xb.s)=0
+* comparators: A reads its released ramp at 0 V, B is held by RSTB
+.nodeset v(xo.xca.c)=0 v(xo.xca.o)={vdd} v(xo.xca.o2)=0 v(xo.rbc)={vdd}
+.nodeset v(xo.xca.rstn)={vdd} v(xo.xca.off)=0 v(xo.xca.on)={vdd}
+.nodeset v(xo.xcb.c)=0 v(xo.xcb.o)={vdd} v(xo.xcb.o2)=0 v(xo.sbc)={vdd}
+.nodeset v(xo.xcb.rstn)=0 v(xo.xcb.off)={vdd} v(xo.xcb.on)=0
+* hand-over delays: X cleared by the high comparator output, both outputs high
+.nodeset v(xo.xda.d0)={vdd} v(xo.xda.d1)=0 v(xo.xda.d2)={vdd} v(xo.xda.d3)=0 v(xo.xda.d4)={vdd} v(xo.xda.d5)=0
+.nodeset v(xo.xda.d6)={vdd} v(xo.xda.d7)=0 v(xo.xda.d8)={vdd} v(xo.xda.d9)=0 v(xo.xda.d10)={vdd} v(xo.rb)={vdd}
+.nodeset v(xo.xdb.d0)={vdd} v(xo.xdb.d1)=0 v(xo.xdb.d2)={vdd} v(xo.xdb.d3)=0 v(xo.xdb.d4)={vdd} v(xo.xdb.d5)=0
+.nodeset v(xo.xdb.d6)={vdd} v(xo.xdb.d7)=0 v(xo.xdb.d8)={vdd} v(xo.xdb.d9)=0 v(xo.xdb.d10)={vdd} v(xo.sb)={vdd}
+* latch, EN preset with RB and SB high
+.nodeset v(xo.xl.x)=0 v(xo.xl.qp)={vdd} v(xo.xl.qbp)={vdd} v(xo.xl.qn)=0 v(xo.xl.qbn)=0 v(xo.xl.cb)=0 v(clk)={vdd}
+* RANGE low, the 32 MHz range
+.nodeset v(rng)=0
 .control
 option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11
 let vh = vsup / 2
@@ -49,7 +69,7 @@ let tb = -1
 meas tran ta when v(clk)=$&vh rise=1
 meas tran tb when v(clk)=$&vh rise=2
 let tw = -1
-if ta > 0 and tb > ta
+if ta > 0 and tb > ta and sq > 0.9 * vsup and sqb < 0.1 * vsup
   let tw = (tb - ta)
 end
 set t2_s = "$&tw"
@@ -71,7 +91,7 @@ let td = -1
 meas tran tc when v(clk)=$&vh rise=1
 meas tran td when v(clk)=$&vh rise=2
 let t61 = -1
-if tc > 0 and td > tc
+if tc > 0 and td > tc and sq > 0.9 * vsup and sqb < 0.1 * vsup
   let t61 = (td - tc)
 end
 let t2 = $t2_s

@@ -1,9 +1,10 @@
 """Runs one ngspice window of the whole oscillator (spice/fc_osc.spice) at a corner.
 
 A window starts from an operating point with EN high in which the .ic holds both ramps at
-0 V and the latch's own nodes at Q = 1, QB = 0, so RSTA = 0 and RSTB = VDD follow from the
-latch. The bias and the comparators are at their DC solution there, with both comparator
-outputs high. At t = 0 the .ic is released and ramp A charges from 0 V while ramp B stays
+0 V and the latch in its EN preset (Q = 1, QB = 0, RSTA = 0, RSTB = VDD). The operating
+point starts from the running bias and from the levels that both comparators, both
+hand-over delays and the latch hold in that state (start_state), as the range and span
+benches do. At t = 0 the .ic is released and ramp A charges from 0 V while ramp B stays
 in reset: the start of ramp A's half-period, except that comparator B has long recovered,
 the bias carries no ripple yet and no enable transient is simulated. The window checks
 that the latch is still at Q = 1, QB = 0 1 ns after the release, then measures N clock
@@ -21,6 +22,31 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.ngspice import SimulationFailed, simulate  # noqa: E402
 from model.oscillator import code_bits  # noqa: E402
+
+
+def start_state(vdd, rng):
+    """The .ic and .nodeset lines of a window's start: ramp A released from 0 V, ramp B held.
+
+    Left to gmin and source stepping, the bias loop and the logic gave no operating point
+    in some mismatch samples, and in one an operating point with RSTA at 1 kV (design
+    failures, "Windows: no operating point, or a wrong one, under mismatch"). The bias
+    values sit near the middle of their spread over the corners and codes 0..63.
+    """
+    high, low = f"{vdd:g}", "0"
+    levels = {
+        "xo.rtop": "0.46", "xo.xb.ncz": "0.46", "xo.xb.nb": "0.5", "xo.vbp": f"{vdd - 0.56:g}",
+        "xo.xb.n4s": "0.18", "xo.xb.s": low, "rng": f"{rng * vdd:g}",
+        "xo.xca.c": low, "xo.xca.o": high, "xo.xca.o2": low, "xo.rbc": high,
+        "xo.xca.rstn": high, "xo.xca.off": low, "xo.xca.on": high,
+        "xo.xcb.c": low, "xo.xcb.o": high, "xo.xcb.o2": low, "xo.sbc": high,
+        "xo.xcb.rstn": low, "xo.xcb.off": high, "xo.xcb.on": low,
+        "xo.xl.x": low, "xo.xl.qp": high, "xo.xl.qbp": high, "xo.xl.qn": low, "xo.xl.qbn": low,
+        "xo.xl.cb": low, "clk": high, "xo.rb": high, "xo.sb": high,
+    }
+    for delay in ("xo.xda", "xo.xdb"):
+        levels.update({f"{delay}.d{stage}": low if stage % 2 else high for stage in range(11)})
+    ic = f".ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={high} v(xo.xl.qb)=0 v(xo.rsta)=0 v(xo.rstb)={high}"
+    return "\n".join([ic] + [f".nodeset v({node})={value}" for node, value in levels.items()])
 
 
 def window(code, vdd, temp, rng=0, periods=1, tstop_ns=None, tstep_ps=50, name="window", folder=None):
@@ -52,7 +78,7 @@ Vio vio 0 {vdd}
 Ven enn 0 0
 Vrg rngn 0 {(1 - rng) * vdd}
 {trims}
-.ic v(xo.rampa)=0 v(xo.rampb)=0 v(xo.xl.q)={vdd} v(xo.xl.qb)=0
+{start_state(vdd, rng)}
 .control
 option reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 gmin=1e-11 temp={temp}
 tran {tstep_ps}p {tstop_ns}n
@@ -80,7 +106,9 @@ end
 .end
 """
     log_path = folder / f"{name}.log"
-    values, _ = simulate(deck, name, folder)
+    values, log = simulate(deck, name, folder)
+    if "non-existent node" in log:
+        raise SimulationFailed(f"a start-state node is missing from the netlist ({log_path})")
     start = [values.get(k) for k in ("start_q", "start_qb", "start_rsta")]
     if None in start or not (start[0] > 0.9 * vdd and start[1] < 0.1 * vdd and start[2] < 0.1 * vdd):
         raise SimulationFailed(f"the latch did not start at Q = 1, QB = 0, RSTA = 0 ({log_path})")

@@ -591,3 +591,55 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
   periods scatter by less than half the band, and fails otherwise. The startup bench keeps
   200 ps and prints settled_scatter_pct beside settle_us, so its row does not depend on the
   new figure.
+
+## Windows: no operating point, or a wrong one, under mismatch
+
+- **Seen:** under seeds other than CI's (`signoff sim signoff/fusee_clock.toml range --corner
+  C --seed S --samples 20`), the range bench had no value in three of 60 samples and a wrong
+  one in a fourth. At slow_cold, seed 2, samples 8 and 13 had no operating point in an 8 MHz
+  window (code 63 and code 0): gmin and source stepping failed, then "Transient op failed,
+  timestep too small". At fast_hot, seed 3, sample 3 stopped 35.3 ns into its 32 MHz window at
+  code 0 ("Timestep too small … trouble with node xo.rtop"). At fast_hot, seed 2, sample 7
+  printed −7.61 % at code 0, outside the row's ±2 %: its operating point had RSTA at 1024 V,
+  and the latch had flipped to Q = 0 by 1 ns. The span bench simulated all 80 samples of seeds
+  2 and 3 at slow_cold and fast_hot. In almost every window of both benches, nominal runs
+  included, Newton failed from the start and gmin or source stepping found the operating point.
+- **Cause:** the .ic held only the ramps and the latch's Q and QB. The bias (a self-biased
+  loop whose start-up gives it more than one solution), both comparators, both ten-inverter
+  chains of fc_rdly and RSTA/RSTB were left to the solver, starting from wherever the previous
+  analysis had ended. The same window converged on its own and failed after the windows
+  before it. The homotopies start far from the running state (gmin stepping from 1 mS on
+  every node, which takes the bias through its start-up), and some draws ended with no
+  solution or an unphysical one. The time step stop at fast_hot came after an operating point
+  that agreed with the good one within 10 µV. The same deck ran through with RSTA and RSTB
+  held or with the nodesets below. That stop looks like the open "time step too small" at
+  RTOP of the modes benches, whose cause is still not found.
+- **Fix:** every window starts from the state the oscillator passes through as ramp A is
+  released. The .ic holds both ramps at 0 V and the latch in its EN preset (Q = 1, QB = 0,
+  RSTA = 0, RSTB = VDD). .nodeset gives the running bias (RTOP 0.46 V, NB 0.5 V, VBP VDD −
+  0.56 V, n4s 0.18 V, S 0 V, near the middle of their spread over the three corners and codes
+  0 and 63), both comparators' inner nodes and outputs, both delay chains and outputs, the
+  latch's inner nodes and RANGE. The range bench parses each window afresh (alterparam and
+  reset), so no window starts from the last. A window whose latch has left its preset by 1 ns
+  now gives no value. The failing samples then simulated, each window straight from Newton
+  (seed 2 at slow_cold and fast_hot and seed 3 at fast_hot, 63 runs). Sample 8 gave +0.276 /
+  −1.029 % and sample 13 +0.251 / −1.084 % at codes 0 / 63 (slow_cold, seed 2). Sample 3
+  gave −0.261 / +0.087 % (fast_hot, seed 3), and sample 7 −0.409 / −0.094 % (fast_hot, seed 2).
+  `make seeds` then simulated all 240 samples of seeds 5 and 6. There Newton converged
+  directly in all but 20 of the 756 windows, and those 20 took dynamic gmin stepping, which
+  completed with the latch at its preset. The nominal figures moved by at most 0.024 %
+  (periods). That is within the window's own scatter: lowering only the VBP nodeset by 20 mV
+  moved an 8 MHz period by 0.063 % (tt, code 63), with operating points equal within 0.2 µV.
+
+## Trim span: two codes to spare do not hold on every draw
+
+- **Seen:** `make seeds` (range and span under seeds 5 and 6, 20 samples a corner) gave, at
+  slow_cold under seed 5, one sample with its 32 MHz code at 62.6, so 0 codes to spare, and a
+  second under 2; every other run met both mismatch rows, and every sample simulated. CI's
+  own draw gives 2 at slow_cold.
+- **Cause:** the corners' 32 MHz codes are not centred in the span: about 58 at slow_cold
+  and 19 at fast_hot, so slow_cold has 5 codes to spare before mismatch, and the code's
+  spread over mismatch (about 1.5 codes rms there) takes 3σ of them.
+- **Fix:** not made in this release, which changes no circuit. Centring the corners' codes
+  (the base of fc_rdac, and a compensated trim whose steps scale alike at every corner) is
+  the next step. The miss stands on signoff/pending (seeds-span).
