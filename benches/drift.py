@@ -30,6 +30,7 @@ NOMINAL = (27, 1.2)
 # of 200 ps (at tt, code 39, 27 C, 1.2 V the period there was 0.08 % short of its value at
 # 20 ps).
 STEP_PS = 200
+WORKERS = 3  # ngspice runs at a time over the grid
 
 
 def tag(temp, vdd):
@@ -70,8 +71,11 @@ def worst_error(freqs, nominal, f_nominal, target):
 
 def model_parts(code, vdd, temp, name):
     """The model at one grid point from the block benches at the code: (R, BlockPoint)."""
-    osc, _ = fitted(vdd, temp, name=name, codes=(code,))
-    return osc.resistance(code), osc.high[0]
+    values = blocks.run([code], vdd, temp, name=name, light=True)
+    r = values.get(f"r_ohm_c{code}")
+    if r is None or not r > 0:
+        raise fit.FitError(f"no R at code {code} in {name}")
+    return r, fit.point(values, code)
 
 
 def main():
@@ -82,7 +86,7 @@ def main():
     print(f"search_error = {int(error)}")
 
     # TRANSISTORS AND MODEL AT THE SAME CODE
-    # Two ngspice runs at a time, one thread each: the grid's windows and block runs are
+    # Three ngspice runs at a time, one thread each: the grid's windows and block runs are
     # independent of each other (a block run holds two at once for a while).
     grid = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
 
@@ -94,7 +98,7 @@ def main():
         temp, vdd = point
         return model_parts(code, vdd, temp, f"drift_blocks_{tag(temp, vdd)}")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         nominal_run = pool.submit(window, code, vdd0, temp0, name="drift_nominal")
         freq_runs = [pool.submit(transistors, point) for point in grid]
         part_runs = [pool.submit(model, point) for point in grid]

@@ -78,7 +78,7 @@ def trimmed(prefix, ends=False):
     for c in seen:
         print(f"model window code {c}: {seen[c]} counts")
     codes = sorted({code, *(END_CODES if ends else ())})
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
         runs = {c: pool.submit(window, c, vdd, temp, name=f"{prefix}_code{c}") for c in codes}
         runs = {c: run.result() for c, run in runs.items()}
     return code, runs, osc, error, seen

@@ -107,7 +107,8 @@ def _echo(name, value="$&" + "{v}"):
 
 # DC: BIAS, STATIC TRIP, MIRROR RATIO, R(CODE), C_RAMP
 
-def dc_deck(codes, vdd, temp, name="dc"):
+def dc_deck(codes, vdd, temp, name="dc", r_codes=None, c_ramp=True):
+    """r_codes: the codes at which fc_rdac alone is measured (default: 63 and each segment in)."""
     vh = vdd / 2
     forced = "\n".join(f"Vm{bit} m{bit} 0 {vdd}" for bit in range(5, -1, -1))
     control = [f"option {OPTIONS} temp={temp}", "let vsum = 0"]
@@ -146,12 +147,12 @@ def dc_deck(codes, vdd, temp, name="dc"):
             "let vsum = $vsum",
         ]
     control += [f"let vforce = vsum / {len(codes)}", "alter Vf dc = $&vforce", "echo \"v_force = $&vforce\""]
-    for code in segment_codes():
+    for code in segment_codes() if r_codes is None else r_codes:
         control += _trim_alters(code, vdd, "Vm", inverted=False) + [
             "op", "let rm = v(rf) / i(Vfm)", f"echo \"r_ohm_c{code} = $&rm\"", "destroy all"]
 
     # C_RAMP: a known current into an idle ramp, loaded by its comparator, at the last code
-    control += [
+    control += [] if not c_ramp else [
         "alter Vrstc dc = 0",
         "tran 20p 40n",
         "let tc1 = -1",
@@ -233,7 +234,9 @@ def cmp_deck(codes, v_trips, vdd, temp, ranges=(0,), name="cmp"):
             tag = f"c{code}_r{low}"
             control += _trim_alters(code, vdd) + [
                 _range_alter(low, vdd),
-                f"tran {STEP} {1.3 * half_estimate_ns(code, low) + 3:.1f}n",
+                f"stop when v(rbc) < {0.2 * vdd}",
+                f"tran {STEP} {4 * half_estimate_ns(code, low) + 3:.1f}n",
+                "delete all",
                 "let tr0 = -1", "let tx = -1", "let tc = -1",
                 f"meas tran tr0 when v(rst)={vh} fall=1",
                 f"meas tran tx when v(ramp)={v_trips[code]} rise=1",
@@ -324,7 +327,7 @@ def _ramp_control(tag, code, low, vdd, v_trip, delay_a, delay_b):
         f"alter @Vqn[pulse] = {hold.format(vdd=vdd)}",
         f"alter @Vqbn[pulse] = [ {vdd} 0 2u 0.1n 0.1n 1u 4u ]",
         f"stop when v(rampa) > {v_trip}",
-        f"tran {STEP} {3.5 * half_estimate_ns(code, low):.1f}n",
+        f"tran {STEP} {10 * half_estimate_ns(code, low):.1f}n",
         # A crossed: QB rises after the comparator and the latch, Q follows
         "let th1 = time[length(time) - 1] + " + f"{delay_a}",
         f"let th1q = th1 + {skew}",
@@ -409,15 +412,10 @@ def _need(values, key, log):
     return value
 
 
-def run(codes, vdd, temp, ranges=(0,), name="blocks", folder=None):
-    """The four block benches at one supply and temperature; their figures as one dict.
-
-    dc first (the trips), then cmp and latch side by side, then ramp, whose hand-overs wait
-    the delays that cmp and latch gave. Raises SimulationFailed on any ngspice error or a
-    figure that was not found.
-    """
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    values, _ = simulate(dc_deck(codes, vdd, temp, f"{name}_dc"), f"{name}_dc", folder)
+def _pipeline(codes, vdd, temp, ranges, name, folder, r_codes, c_ramp):
+    """dc first (the trips), then cmp and latch side by side, then ramp, whose hand-overs wait
+    the delays that cmp and latch gave."""
+    values, _ = simulate(dc_deck(codes, vdd, temp, f"{name}_dc", r_codes, c_ramp), f"{name}_dc", folder)
     v_trips = {}
     for code in codes:
         v_trip = values.get(f"v_trip_c{code}", -1)
@@ -438,4 +436,28 @@ def run(codes, vdd, temp, ranges=(0,), name="blocks", folder=None):
             delays[code, low] = (td_cmp + latch["rc"] - latch["ra"], td_cmp + latch["sc"] - latch["sa"])
     values.update(simulate(ramp_deck(codes, v_trips, delays, vdd, temp, ranges, f"{name}_ramp"),
                            f"{name}_ramp", folder)[0])
+    return values
+
+
+def run(codes, vdd, temp, ranges=(0,), name="blocks", folder=None, light=False):
+    """The four block benches at one supply and temperature; their figures as one dict.
+
+    Each code runs on its own (its decks in ngspice runs of their own, the codes side by side).
+    fc_rdac's segments and C_ramp come from the first code's dc bench; light leaves them out
+    and measures fc_rdac at the codes alone. Raises SimulationFailed on any ngspice error or a
+    figure that was not found.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+
+    def one(index, code):
+        first = index == 0 and not light
+        return _pipeline([code], vdd, temp, ranges, f"{name}_c{code}", folder,
+                         None if first else [code], first)
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        runs = [pool.submit(one, i, code) for i, code in enumerate(codes)]
+        # the first code's fc_rdac figures win: its segments share one forced V(RTOP)
+        for done in runs[::-1]:
+            values.update(done.result())
     return values
