@@ -643,3 +643,24 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 - **Fix:** not made in this release, which changes no circuit. Centring the corners' codes
   (the base of fc_rdac, and a compensated trim whose steps scale alike at every corner) is
   the next step. The miss stands on signoff/pending (seeds-span).
+
+## CI: the block-built model took the run past 30 minutes, and the RN fault found no value
+
+- **Seen:** the first clean-clone `.ci/run` with the model built from block benches (commit
+  39ffa3d) took 1990 s, and configuration fusee_clock failed its faults check: with the RN
+  fault the drift bench stopped at slow_cold, because ramp A's second crossing was not
+  reached before the ramp bench's transient ended. The spec check itself passed (30 of 30
+  items) in 1516 s against 1267 s before; drift took 307–342 s and trim 123–133 s a corner,
+  against 156–185 s and 49–56 s.
+- **Cause:** the transients of the ramp and comparator benches were sized on the half-period
+  at the corner's own R, and the fault's R is about 70 % higher. The block benches ran one
+  code after another in each deck, and the drift grid repeated fc_rdac's seven operating
+  points and the C_ramp transient at every one of its nine points, where only R at the code
+  is needed. The faults check runs after the spec check, so its one long bench (drift at
+  three corners) added its whole time to the run.
+- **Fix:** each transient runs to a stop on its own event under a ceiling of ten half-periods;
+  the block benches run a code apiece, side by side; the drift grid measures fc_rdac at its
+  code alone and runs three ngspice runs at a time; the RN fault is aimed at
+  trimmed_accuracy, whose trim bench is the shorter (the drift row's miss with the fault is
+  kept in the review table). The trim bench then took 57 s at tt and the drift bench 137 s at
+  slow_cold, each run alone.
