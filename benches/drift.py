@@ -112,21 +112,18 @@ def main():
     for (temp, vdd), f in freqs.items():
         print(f"freq_{tag(temp, vdd)}_mhz = {f:.5f}")
 
-    def half(p):
-        return p.t_ramp + p.td_cmp + (p.t_path_a + p.t_path_b) / 2
-
     r0, p0 = parts[NOMINAL]
-    h0 = half(p0)
+    h0 = p0.period / 2
     model_freqs = {}
     for point, (r, p) in parts.items():
-        model_freqs[point] = 1 / (2 * half(p))
+        model_freqs[point] = 1 / p.period
         shares = {
             "r": -(r / r0 - 1) * p0.t_ramp,
             "ramp": -(p.t_ramp - p0.t_ramp),
             "cmp": -(p.td_cmp - p0.td_cmp),
-            "path": -(half(p) - p.t_ramp - p.td_cmp - (h0 - p0.t_ramp - p0.td_cmp)),
+            "path": -(p.t_path_a + p.t_path_b - p0.t_path_a - p0.t_path_b) / 2,
         }
-        print(f"model_drift_{tag(*point)}_pct = {100 * (h0 / half(p) - 1):.4f}")
+        print(f"model_drift_{tag(*point)}_pct = {100 * (p0.period / p.period - 1):.4f}")
         for name, share in shares.items():
             print(f"model_share_{name}_{tag(*point)}_pct = {100 * share / h0:.4f}")
 

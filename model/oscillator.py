@@ -68,6 +68,11 @@ class BlockPoint:
             if not value > 0:
                 raise ValueError(f"code {self.code}: {name} = {value} is not a positive time")
 
+    @property
+    def period(self):
+        """T = t_half(A) + t_half(B): both ramps, two comparator delays, both hand-overs."""
+        return 2 * (self.t_ramp + self.td_cmp) + self.t_path_a + self.t_path_b
+
 
 @dataclass(frozen=True)
 class Oscillator:
@@ -108,8 +113,7 @@ class Oscillator:
         return (t_ramp, *delays)
 
     def period(self, code, low=False):
-        t_ramp, td_cmp, t_path_a, t_path_b = self.parts(code, low)
-        return 2 * (t_ramp + td_cmp) + t_path_a + t_path_b
+        return BlockPoint(code, *self.parts(code, low)).period
 
     def half_period(self, code, low=False):
         return self.period(code, low) / 2
