@@ -44,7 +44,9 @@ the leaf file that LVS reads stays free of them.
 
 From one `.ci/run` on a clean clone with an empty HOME (2026-12-24, commit afbc04d; `make
 test`, `signoff run` of each configuration, 27.4 minutes on 8 cores). Every configuration
-ends **SIGNOFF PASS**. The worst case over the three corners (tt, slow_cold, fast_hot) and,
+ends **SIGNOFF PASS**. A second clean-clone run, of commit 7a8e224 (the range and span decks'
+start state moved into one include, the model's period written once), gave the same figures
+and verdicts in 27.0 minutes. The worst case over the three corners (tt, slow_cold, fast_hot) and,
 for the mismatch rows, over 20 samples at each:
 
 | row | limit | worst | where | view |
