@@ -5,7 +5,7 @@ We keep one row for every finding against the design. R1 to R13, R15 and R18 are
 the reviews of the design plan, each restated here with its failing case; cases 1 and 2 come
 from the second of those reviews. F1 to F9 are the faults found while the corners and
 mismatch were closed on the schematic and fc_cmp, fc_latch and fc_ramp were drawn and
-extracted, and F10 to F14 those of the review of the signed-off release. M1 was found while
+extracted, and F10 to F15 those of the reviews of the signed-off release. M1 was found while
 the first model was built, and the planted faults of the model and the logic close the
 table. Each row gives the test or run that shows the fix works. A
 figure in the status column names the bench or row and the corner that made it, and "CI
@@ -291,6 +291,13 @@ unless another commit is named.
        citations of documents that the project does not hold.
      - Each statement corrected; the run history and bench times moved to doc/runs.md.
      - Reading of README.md, doc/ and the benches' comments.
+     - Done.
+   * - F15 EN runts, ratio sign
+     - low
+     - Documents claimed no runt at EN, which gates CLK directly; the modes bench skips EN
+       pulses. The ratio error's sign was undefined.
+     - Words only.
+     - Reading of the datasheet and README.
      - Done.
    * - Fault rn_decimal_slip (model)
      - —

@@ -56,7 +56,7 @@ for the mismatch rows, over 20 samples at each:
 | model_accuracy_code_0 / model_accuracy_code_63 (own rows) | ±0.5 % | +0.08 / +0.09 % | fast_hot | model from block benches against extracted |
 | drift | ≤ 2 % | 1.73 % | fast_hot, code 17 | extracted |
 | startup | ≤ 1.5 µs | 0.345 µs | slow_cold | extracted |
-| low_range_ratio / low_range_ratio_mismatch | ±2 % | −1.14 % / −1.58 % | slow_cold | extracted |
+| low_range_ratio / low_range_ratio_mismatch, on periods: T(8 MHz) / (4 T(32 MHz)) − 1, positive for an 8 MHz clock slower than a quarter of the 32 MHz one | ±2 % | −1.14 % / −1.58 % | slow_cold | extracted |
 | trim_span / trim_span_mismatch | ≥ 2 codes | 5 / 2 | slow_cold | extracted |
 | power | ≤ 200 µW | 92.1 µW | tt | extracted |
 | bias_stability | ≥ 45° | 65.7° | fast_hot, code 0 | schematic with the real loads |
@@ -127,7 +127,7 @@ The project's own rows, besides the specification's:
 |---|---|---|---|
 | powerup_handovers | fusee_clock | at least 3 hand-overs after VDD ramps from 0 V over 5 µs with EN tied high | review table, case 1 |
 | bias_flat_over_temperature | fusee_clock | IB within 2 % of its 27 °C value over −40…85 °C at each corner | review table, case 2 |
-| modes_trim_*, modes_en_*, modes_range_* (runts, stops, settle; resumed for EN) | fusee_clock | EN low for 5 ns and 200 ns, RANGE both ways in mid-ramp, TRIM 0 → 63 → 0 → 32 while running, one bench each: no half-period under 40 % of the 32 MHz one, no stop, both EN pulses resumed, every period within 1 % of its settled value by 1.5 µs | mode changes |
+| modes_trim_*, modes_en_*, modes_range_* (runts, stops, settle; resumed for EN) | fusee_clock | EN low for 5 ns and 200 ns, RANGE both ways in mid-ramp, TRIM 0 → 63 → 0 → 32 while running, one bench each: no half-period under 40 % of the 32 MHz one outside the EN pulses, no stop, both EN pulses resumed, every period within 1 % of its settled value by 1.5 µs | mode changes |
 | model_accuracy_code_0, model_accuracy_code_63 | fusee_clock | the model within ±0.5 % of the whole oscillator at the span's ends | the model composed from blocks, away from the trimmed code |
 | latch_reset_priority | fc_latch | SB and RB low together with EN high: RSTA high and RSTB low 2 ns later, (V(RSTA) − V(RSTB)) / VDD ≥ 0.9 | review table, case 1, on the drawn latch |
 | cmp_delay, cmp_recovery | fc_cmp | the drawn comparator's delay on a current ramp into the latch's input, and its recovery after reset within 2 ns | the drawn comparator against its schematic |

@@ -19,7 +19,7 @@ delay are simulated from their schematics with estimated wire loads.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| EN | in | 1 runs the oscillator. 0 stops it, holds both ramps in reset and presets the latch, and the next rise starts from that state |
+| EN | in | 1 runs the oscillator. 0 stops it, holds both ramps in reset and presets the latch, and the next rise starts from that state. EN acts on CLK at once, so the half-periods at its edges can be short |
 | RANGE | in | 0 selects 32 MHz, 1 selects 8 MHz at the same code |
 | TRIM5..TRIM0 | in | trim code, a higher code is a higher frequency (about 0.9 % a step at tt) |
 | CLK | out | clock, rated into 50 fF |
@@ -55,7 +55,7 @@ seeds. Every row is met, and the configuration ends SIGNOFF PASS.
 | drift over −40…85 °C × 1.08…1.32 V at the 27 °C, 1.2 V code (code) | ≤ 2 % | 0.81 % (39) | 1.58 % (57) | 1.73 % (17) | extracted |
 | drift of the model at the same code and grid | — | 0.84 % | 1.50 % | 1.68 % | model from block benches |
 | start-up, EN rising to every period within 1 % | ≤ 1.5 µs | 0.250 µs | 0.345 µs | 0.207 µs | extracted |
-| 8 MHz ratio error, codes 0 / 63 | ±2 % | +0.50 / +0.68 % | +0.22 / −1.14 % | −0.29 / −0.05 % | extracted |
+| 8 MHz ratio error on periods, T(8 MHz) / (4 T(32 MHz)) − 1, codes 0 / 63 | ±2 % | +0.50 / +0.68 % | +0.22 / −1.14 % | −0.29 / −0.05 % | extracted |
 | 8 MHz ratio error over mismatch, both codes | ±2 % | −0.01 … +1.07 % | −1.58 … +0.64 % | −0.69 … +0.36 % | extracted |
 | trim codes to spare | ≥ 2 | 24 | 5 | 19 | extracted |
 | trim codes to spare over mismatch, least | ≥ 2 | 20 | 2 | 17 | extracted |
@@ -66,11 +66,15 @@ seeds. Every row is met, and the configuration ends SIGNOFF PASS.
 | hand-overs after a 5 µs supply ramp with EN high | ≥ 3 | 37 | 31 | 42 | extracted |
 | IB over −40…85 °C, largest move | ≤ 2 % | 0.18 % | 0.08 % | 0.20 % | schematic |
 | settling after a TRIM, EN or RANGE change, worst | ≤ 1.5 µs | 0.251 µs | 0.343 µs | 0.215 µs | extracted |
-| runt half-periods and stops over the mode changes | 0 | 0 | 0 | 0 | extracted |
+| runt half-periods and stops over the TRIM and RANGE changes and outside the EN pulses | 0 | 0 | 0 | 0 | extracted |
 
 The mode changes are TRIM stepped 0 → 63 → 0 → 32, EN low for 5 ns and for 200 ns, and RANGE
 switched both ways in mid-ramp, each while running. A runt is a half-period under 40 % of the
-settled 32 MHz one.
+settled 32 MHz one. Half-periods that overlap an EN pulse, or end within 2 ns of its rise,
+are not counted. EN gates CLK directly, so EN falling cuts a high phase short, and an EN pulse
+shorter than a half-period, such as the 5 ns one, leaves a runt low phase. The 8 MHz ratio
+error is taken on periods, so a positive figure is an 8 MHz clock slower than a quarter of
+the 32 MHz one.
 
 ## Integration
 
@@ -131,10 +135,11 @@ the first half-period (startup bench). From the clean-clone run of commit afbc04
 
 ![8 MHz ratio](datasheet_ratio.png)
 
-Error of the 8 MHz range against a quarter of the 32 MHz range, against the code. Lines are
-the model of both ranges (bench model_ranges), circles the transistors at codes 0 and 63
-(range bench). The model comes from `signoff sim signoff/fusee_clock.toml model_ranges
---corner C` with the model of commit afbc04d, the transistors from its clean-clone run
+Error of the 8 MHz range against a quarter of the 32 MHz range, against the code, taken on
+periods, T(8 MHz) / (4 T(32 MHz)) − 1: a positive figure is an 8 MHz clock slower than a
+quarter of the 32 MHz one. Lines are the model of both ranges (bench model_ranges), circles
+the transistors at codes 0 and 63 (range bench). The model comes from `signoff sim
+signoff/fusee_clock.toml model_ranges --corner C` with the model of commit afbc04d, the transistors from its clean-clone run
 (`make datasheet`).
 
 | fc_cmp | fc_latch | fc_ramp |

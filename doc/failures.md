@@ -195,9 +195,9 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 ## fc_ramp: the 8 MHz bank of node replicas needs a delay correction
 
 - **Seen:** with the bank made of three exact replicas of the ramp node (cmim units and the
-  MOS dummies) behind the top-plate switch, the 8 MHz range ran −8.5 … −9.9 % against a
-  quarter of the high range at every corner (scratch range deck, codes 0 and 63). The corner
-  spread, 4.6 points in the first cut, was now 1.4 points.
+  MOS dummies) behind the top-plate switch, the 8 MHz ratio error was −8.5 … −9.9 % at every
+  corner (scratch range deck, codes 0 and 63): the 8 MHz period fell that much short of four
+  32 MHz periods. The corner spread, 4.6 points in the first cut, was now 1.4 points.
 - **Cause:** the comparator's own delay does not grow fourfold at the quarter slope (about
   1.9 ns at the high slope and 2.8 ns at the low one, bench cmp_delay at tt), and the bank
   switch's junction on RAMP has no replica.
@@ -221,8 +221,9 @@ input as load, tt, 3 × 3 grid); none of the scratch decks is committed.
 
 - **Seen:** attempt 1, the bank of node replicas with a cmim correction CT (commit of the
   replica bank), and attempt 2, a PMOS gate CT with an eight-stage inverter delay in the
-  hand-over, left the 8 MHz range −2.5 / −2.2 % (tt), −2.7 / −6.0 % (slow_cold) and
-  −4.2 / −3.5 % (fast_hot) from a quarter of the 32 MHz range at codes 0 / 63 (bench range).
+  hand-over, left 8 MHz ratio errors of −2.5 / −2.2 % (tt), −2.7 / −6.0 % (slow_cold) and
+  −4.2 / −3.5 % (fast_hot) at codes 0 / 63 (bench range), each 8 MHz period short of four
+  32 MHz periods.
 - **Cause:** a breakdown of each half-period into charge, comparator, delay cell and latch
   (scratch copy of the range deck, both ranges, each corner) showed that the comparator's
   delay has a part t0 that does not scale with the slope, 2.9 to 3.1 ns at all three corners
