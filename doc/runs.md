@@ -14,6 +14,7 @@ the figures an integrator needs; each names its run.
 | 39ffa3d | 2026-12-24 | 33.2 min | fusee_clock SIGNOFF FAIL: the RN fault gave no value (design failures, "CI: the block-built model took the run past 30 minutes"); spec 30 of 30 met; the drawn cells SIGNOFF PASS |
 | afbc04d | 2026-12-24 | 27.4 min | every configuration SIGNOFF PASS |
 | 7a8e224 | 2026-12-24 | 27.0 min | the same figures and verdicts |
+| 0184d2c | 2026-12-24 | 26.6 min | the same verdicts; drift 0.81 / 1.58 / 1.73 % as before (the documents' words alone changed) |
 
 ## Drift broken down
 
