@@ -56,7 +56,7 @@ for the mismatch rows, over 20 samples at each:
 | model_accuracy_code_0 / model_accuracy_code_63 (own rows) | ±0.5 % | +0.08 / +0.09 % | fast_hot | model from block benches against extracted |
 | drift | ≤ 2 % | 1.73 % | fast_hot, code 17 | extracted |
 | startup | ≤ 1.5 µs | 0.345 µs | slow_cold | extracted |
-| low_range_ratio / low_range_ratio_mismatch, on periods: T(8 MHz) / (4 T(32 MHz)) − 1, positive for an 8 MHz clock slower than a quarter of the 32 MHz one | ±2 % | −1.14 % / −1.58 % | slow_cold | extracted |
+| low_range_ratio / low_range_ratio_mismatch (T(8 MHz) / (4 T(32 MHz)) − 1, positive when the 8 MHz clock is slower than a quarter of the 32 MHz one) | ±2 % | −1.14 % / −1.58 % | slow_cold | extracted |
 | trim_span / trim_span_mismatch | ≥ 2 codes | 5 / 2 | slow_cold | extracted |
 | power | ≤ 200 µW | 92.1 µW | tt | extracted |
 | bias_stability | ≥ 45° | 65.7° | fast_hot, code 0 | schematic with the real loads |

@@ -72,9 +72,8 @@ The mode changes are TRIM stepped 0 → 63 → 0 → 32, EN low for 5 ns and for
 switched both ways in mid-ramp, each while running. A runt is a half-period under 40 % of the
 settled 32 MHz one. Half-periods that overlap an EN pulse, or end within 2 ns of its rise,
 are not counted. EN gates CLK directly, so EN falling cuts a high phase short, and an EN pulse
-shorter than a half-period, such as the 5 ns one, leaves a runt low phase. The 8 MHz ratio
-error is taken on periods, so a positive figure is an 8 MHz clock slower than a quarter of
-the 32 MHz one.
+shorter than a half-period, such as the 5 ns one, leaves a runt low phase. A positive 8 MHz
+ratio error is an 8 MHz clock slower than a quarter of the 32 MHz one.
 
 ## Integration
 
@@ -139,8 +138,8 @@ Error of the 8 MHz range against a quarter of the 32 MHz range, against the code
 periods, T(8 MHz) / (4 T(32 MHz)) − 1: a positive figure is an 8 MHz clock slower than a
 quarter of the 32 MHz one. Lines are the model of both ranges (bench model_ranges), circles
 the transistors at codes 0 and 63 (range bench). The model comes from `signoff sim
-signoff/fusee_clock.toml model_ranges --corner C` with the model of commit afbc04d, the transistors from its clean-clone run
-(`make datasheet`).
+signoff/fusee_clock.toml model_ranges --corner C` with the model of commit afbc04d, the
+transistors from its clean-clone run (`make datasheet`).
 
 | fc_cmp | fc_latch | fc_ramp |
 |---|---|---|
