@@ -15,6 +15,7 @@ the figures an integrator needs; each names its run.
 | afbc04d | 2026-12-24 | 27.4 min | every configuration SIGNOFF PASS |
 | 7a8e224 | 2026-12-24 | 27.0 min | the same figures and verdicts |
 | 0184d2c | 2026-12-24 | 26.6 min | the same verdicts; drift 0.81 / 1.58 / 1.73 % as before (the documents' words alone changed) |
+| d9f44e8 | 2026-12-24 | 23.8 min | the same verdicts and drift figures (the documents' words alone changed) |
 
 ## Drift broken down
 
